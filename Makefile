@@ -1,0 +1,36 @@
+# Builds every netlist and layout from source into build/
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIG = signoff/norma_mixer.toml
+SIZES = design/sizes.tcl lib/sizes.tcl
+
+.PHONY: all netlist layout test signoff clean
+
+all: netlist layout
+
+netlist: netlist/norma_yneg.spice
+
+netlist/norma_yneg.spice: $(SIZES) design/netlist.tcl
+	tclsh design/netlist.tcl netlist
+
+layout: build/gds/norma_yneg.gds
+
+build/gds/norma_yneg.gds: $(SIZES) $(wildcard layout/*.tcl)
+	mkdir -p build/gds build/mag
+	$(MAGIC) layout/build.tcl < /dev/null
+
+# Our tests, then the whole sign-off; the verdict is its last line
+test: all
+	@status=0; \
+	tclsh tests/all.tcl || status=1; \
+	start=$$(date +%s); \
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.out; \
+	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,63 @@
+# Reader of design/sizes.tcl with checked access
+
+namespace eval sizes {
+    variable table
+    array set table {}
+}
+
+# The file is evaluated in a child interpreter so that a stray command in it
+# can't reach the tool.
+proc sizes::load {path} {
+    variable table
+    if {![file readable $path]} {
+        error "sizes: can't read $path"
+    }
+    set child [interp create -safe]
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    if {[catch {$child eval $text} message]} {
+        interp delete $child
+        error "sizes: $path does not evaluate: $message"
+    }
+    array unset table
+    if {[$child eval {info exists size}]} {
+        array set table [$child eval {array get size}]
+    }
+    interp delete $child
+    return [array size table]
+}
+
+proc sizes::raw {name} {
+    variable table
+    if {![info exists table($name)]} {
+        error "sizes: entry $name is missing"
+    }
+    return $table($name)
+}
+
+# Whole unit count, at least minimum
+proc sizes::count {name {minimum 1}} {
+    set value [raw $name]
+    if {![string is integer -strict $value] || $value < $minimum} {
+        error "sizes: entry $name is '$value', not a whole number of at least $minimum"
+    }
+    return [expr {int($value)}]
+}
+
+# Length in um, within the range the kit and the layout support
+proc sizes::length {name {minimum 0.0} {maximum 1000.0}} {
+    set value [raw $name]
+    if {![string is double -strict $value] || $value < $minimum || $value > $maximum} {
+        error "sizes: entry $name is '$value', not a length from $minimum to $maximum um"
+    }
+    return [expr {double($value)}]
+}
+
+proc sizes::even {name} {
+    set value [count $name 2]
+    if {$value % 2} {
+        error "sizes: entry $name is $value, which is not even"
+    }
+    return $value
+}

@@ -1,0 +1,1 @@
+unset size(yneg.cs_units)

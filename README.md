@@ -1,0 +1,24 @@
+# norma-sizer
+
+Norma is a double-balanced Gilbert downconversion mixer on SKY130 at 1.8 V. A cross-coupled pMOS negative-impedance cell between the two tail nodes of the switching quad cancels part of the switch flicker leakage and of the IM3 product, and a bias block keeps that cell on target over temperature and supply. The repository holds the circuits, their layouts drawn by our own Magic scripts, the ngspice benches, and the sizing tool `tclsh norma.tcl`, which computes the cancellation conditions from the kit's devices and turns them into device counts. The design is described in `doc/design.md`, and the open items are listed in `signoff/pending`.
+
+Build every netlist and layout from `design/sizes.tcl` into `build/`:
+
+    make
+
+Run our tests, then the whole sign-off, then print the open items:
+
+    make test
+
+## Tools
+
+The project needs ngspice, Magic, netgen, KLayout, Tcl 8.6 and the sky130A kit under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off command, which judges DRC, LVS, extraction and every row of the specification on the extracted netlists. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Sizing tool
+
+| Command | Work |
+| --- | --- |
+| `tclsh norma.tcl tile yneg` | builds the layouts, then runs DRC, LVS and extraction |
+| `tclsh norma.tcl bench admittance -corners "tt ss"` | runs one bench through `signoff sim` at the given corners (`-schematic 1` for the schematic) |
+
+The commands `op`, `yneg`, `mc` and `views` are not built yet.

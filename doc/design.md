@@ -1,0 +1,85 @@
+# Norma mixer design document
+
+Norma is a double-balanced Gilbert downconversion mixer on SKY130 at 1.8 V. A negative-impedance cell, `norma_yneg`, sits between the two tail nodes of the switching quad and cancels part of the switch flicker leakage and of the IM3 product, following "A Flicker Noise/IM3 Cancellation Technique for Active Mixer Using Negative Impedance" (section III, Fig. 9). This document holds the design figures as they are computed or measured. Every figure names the run that made it.
+
+## The negative-impedance cell
+
+The cell is the cross-coupled pMOS pair M4a/M4b with the MiM capacitor Cs between their sources and the long-channel pMOS current sources M5a/M5b from `vdd`. The M4 drains are the tail pins `ta` and `tb`. Each M4 gate is coupled to the opposite tail through a MiM capacitor Cc and biased through a `res_xhigh_po` resistor Rg from the pin `vg4` (about 0.1 V), so that M5 keeps its headroom at the cold slow corner.
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| `ta`, `tb` | inout | tail nodes, M4 drains |
+| `vdd`, `vss` | supply | 1.6 to 2.0 V |
+| `vbp` | input | M5 gate bias from the bias block |
+| `vg4` | input | M4 gate bias, about 0.1 V |
+| `en` | input | enable, active high |
+
+With `en` high, a transmission gate passes `vbp` to the M5 gates. With `en` low, the transmission gate opens and a pMOS pulls the M5 gates to `vdd`, so M5 and therefore M4 carry no current. The inverter that makes the complement of `en` draws no static current, and Rg carries none, so the cell is off apart from leakage. Cs is split into two anti-parallel halves so that each source node sees the same bottom-plate capacitance.
+
+Every device is a repeated leaf unit, and all counts live in `design/sizes.tcl`:
+
+| Device | Leaf | Unit | Units per side |
+| --- | --- | --- | --- |
+| M4a, M4b | `leaf_pfet` | pfet_01v8, W = 4 um, L = 0.15 um | 12 |
+| M5a, M5b | `leaf_pfet_long` | pfet_01v8, W = 4 um, L = 0.5 um | 32 |
+| Cs | `leaf_mim` | cap_mim_m3_1, 8 x 8 um | 8 in all, 4 each way |
+| Cca, Ccb | `leaf_mim` | cap_mim_m3_1, 8 x 8 um | 4 |
+| Rga, Rgb | `leaf_rbias` | res_xhigh_po, w = 0.35 um, l = 13.5 um | 1 |
+| enable | `leaf_pfet_long`, `leaf_nfet_long` | W = 4 um, L = 0.5 um | 5 devices |
+
+## First sizes
+
+The first sizes come from the derived form of (19), Y_neg = -(g_m4/2)·Y_s/(g_m4 + Y_s) with Y_s = g_ds5 + jω(C_ds5 + 2C_s), and from (9). The sizing command `yneg` will replace them once `op` gives the operating point of the real core. Until then the mixer figures below are estimates at tt, 27 C, 1.8 V and the LO crossing, taken from single-finger ngspice operating points of `nfet_01v8` and `pfet_01v8` at the planned bias (4 um fingers, scaled by the unit count).
+
+The full flicker cancellation of (9) at α = 0.2 asks for G_neg = -3.2 mS. The cell would need about 0.8 mA a side for that, twice what the current budget gives it, so we size for partial cancellation at 0.4 mA a side and keep C_neg at -C_tail/2. With g_m4 fixed by the current, (19) with g_ds5 = 0 is a quadratic in C = C_ds5 + 2C_s:
+
+2|C_neg|ω²C² - g_m4²C + 2|C_neg|g_m4² = 0
+
+Its larger root puts the cell above ω_t = g_m4/C, where G_neg approaches -g_m4/2. The smaller root gives the right C_neg but only -0.16 mS of conductance. The MiM unit has C = 2 fF/um² · (w + 0.15 um)(l + 0.15 um) from the kit's model, and the Cs count is rounded to an even number for the anti-parallel halves. The leakage estimate is (5) with (6) and (7), with the cell off (Y_neg = 0) over the cell on. It does not include the bleeding of the Yneg current from the switches, which the architecture puts at about 2.5 dB more.
+
+The test `tests/handcalc.test` reads the table below and recomputes every result from its inputs.
+
+| Quantity | Symbol | Value | Unit |
+| --- | --- | --- | --- |
+| LO frequency | f_lo | 0.9 | GHz |
+| switch transconductance at the crossing | gm1 | 10 | mS |
+| M3 output conductance | gds3 | 1.45 | mS |
+| tail capacitance | c_tail | 180 | fF |
+| LO rise and fall fraction | alpha | 0.2 | |
+| M4 current budget per side | i4 | 0.4 | mA |
+| leaf_pfet current at Vsg = 1.0 V, Vsd = 0.8 V | i_unit4 | 34.5 | uA |
+| leaf_pfet transconductance at that point | gm_unit4 | 0.298 | mS |
+| M5 drain and M4 source capacitance | c_ds5 | 60 | fF |
+| MiM unit side | mim_side | 8 | um |
+| Rg segment length | rg_l | 13.5 | um |
+| Cc units per side | cc_units | 4 | |
+| G_neg for full cancellation, (9) | g_full | -3.225 | mS |
+| C_neg target, -C_tail/2 | c_target | -90 | fF |
+| M4 units per side | n4 | 12 | |
+| M4 transconductance | gm4 | 3.576 | mS |
+| C_ds5 + 2C_s for the target, larger root | c_degen | 2.024 | pF |
+| C_s needed | cs_needed | 0.982 | pF |
+| MiM unit capacitance | c_mim_unit | 132.8 | fF |
+| Cs units, even | cs_units | 8 | |
+| G_neg at the chosen sizes, (19) | g_neg | -1.650 | mS |
+| C_neg at the chosen sizes, (19) | c_neg | -84.4 | fF |
+| ω/ω_t at the chosen sizes | x | 3.456 | |
+| leakage reduction, (5) to (7) | reduction | 3.34 | dB |
+| Rg at tt, 27 C, kit model | rg | 99.4 | kOhm |
+| Rg·Cc corner | f_rc | 3.01 | MHz |
+
+M5 carries the same 0.4 mA as 32 units of 4/0.5 um at 12.5 uA each, which the same operating points put at a Vsg of about 1.15 V and a saturation voltage of about 0.2 V at tt. The M4 gate sees Cc through its 12 units of C_gs4, about 35 fF, so the coupling keeps about 94% of the tail swing.
+
+## Schematic probe against the plain model
+
+The `admittance` bench drives the two tail pins differentially at 0.9 GHz with both tails held at 0.3 V, `vg4` at 0.1 V and the M5 gates biased from one `leaf_pfet_long` diode carrying 12.5 uA. It prints the admittance seen between the pins as G_neg and C_neg. The schematic run below, `tclsh norma.tcl bench admittance -schematic 1 -corners "tt ss ff sf fs"`, gave:
+
+| Corner | M4 current (mA) | G_neg (mS) | C_neg (fF) |
+| --- | --- | --- | --- |
+| tt | 0.384 | -1.207 | -26.4 |
+| ss | 0.382 | -1.288 | -20.1 |
+| ff | 0.387 | -1.075 | -30.1 |
+| sf | 0.380 | -1.206 | -26.1 |
+| fs | 0.388 | -1.200 | -26.0 |
+
+Against the plain form at the chosen sizes (-1.65 mS, -84 fF) the schematic gives 27% less conductance and a third of the capacitance. This is the gap that the design review found (F2). The short pMOS has g_ds4 at about 13% of g_m4, and C_gs4, C_gd4 and the M4 drain junctions add positive capacitance at the tails, which the plain form leaves out. The second model form with those terms, and the sizing command that inverts it, are the next step. The admittance rows of the specification compare that second form with the extracted cell, so they stay on the pending list until it exists.
