@@ -83,3 +83,15 @@ The `admittance` bench drives the two tail pins differentially at 0.9 GHz with b
 | fs | 0.388 | -1.200 | -26.0 |
 
 Against the plain form at the chosen sizes (-1.65 mS, -84 fF) the schematic gives 27% less conductance and a third of the capacitance. This is the gap that the design review found (F2). The short pMOS has g_ds4 at about 13% of g_m4, and C_gs4, C_gd4 and the M4 drain junctions add positive capacitance at the tails, which the plain form leaves out. The second model form with those terms, and the sizing command that inverts it, are the next step. The admittance rows of the specification compare that second form with the extracted cell, so they stay on the pending list until it exists.
+
+## Enable
+
+The `yneg_enable` bench runs two operating points, with `en` high and with `en` low, and prints the current that the cell draws from its own supply source. The reference diode of the M5 bias has a separate source, so it is not counted. The project row `yneg_off_current` holds the off current under 1 uA at the four supply and temperature vertices of every corner. A schematic run at tt, 27 C, 1.8 V (`signoff sim signoff/norma_mixer.toml yneg_enable --schematic --corner tt`) gave 0.769 mA on and 0.17 nA off, and at ff, 125 C, 2.0 V 0.807 mA on and 4.2 nA off.
+
+## Benches still to build
+
+Two benches of the plan get rules here from the second review of the plan, before they are written.
+
+The `startup` bench must fail when a loop stays in its zero-current state. It is a project row whose limit is the steady bias current of an independent run, started from a forced operating point, within a stated tolerance. It runs `pd` released during the supply ramp, `pd` held low through a fast and a slow supply ramp, and a `pd` pulse at steady supply, at ss, -40 C, 1.6 V and at ff, 125 C, 2.0 V.
+
+The `stability` bench must hold for every trim code and not only for the code the other benches use. It kicks the two tails differentially and requires the kick to decay for all eight trim codes at the four supply and temperature vertices of all five corners, with the LO stopped at its bias and at each extreme of its swing. Several points share one ngspice process to stay inside the CI budget.
