@@ -8,10 +8,11 @@ SIZES = design/sizes.tcl lib/sizes.tcl
 
 all: netlist layout
 
-netlist: netlist/norma_yneg.spice
+# The committed netlist/ must equal this build; signoff's rebuilt check compares them
+netlist: build/netlist/norma_yneg.spice
 
-netlist/norma_yneg.spice: $(SIZES) design/netlist.tcl
-	tclsh design/netlist.tcl netlist
+build/netlist/norma_yneg.spice: $(SIZES) design/netlist.tcl
+	tclsh design/netlist.tcl build/netlist
 
 layout: build/gds/norma_yneg.gds
 

@@ -23,7 +23,8 @@ op
 let i4_ma = i(vta) * 1e3
 print i4_ma
 ac lin 1 0.9e9 0.9e9
-let y = -i(vta) / (v(ta) - v(tb))
+* both pin currents, so that each side's parasitics count alike
+let y = (i(vtb) - i(vta)) / 2 / (v(ta) - v(tb))
 let g_neg_ms = real(y) * 1e3
 let c_neg_ff = imag(y) / (2 * pi * 0.9e9) * 1e15
 print g_neg_ms c_neg_ff

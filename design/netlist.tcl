@@ -72,9 +72,9 @@ proc netlist::yneg {} {
     append text "* degeneration, anti-parallel halves\n"
     append text [repeat Csa [expr {$cs / 2}] "sa sb" leaf_mim]
     append text [repeat Csb [expr {$cs / 2}] "sb sa" leaf_mim]
-    append text "* gate coupling\n"
-    append text [repeat Cca $cc "ga tb" leaf_mim]
-    append text [repeat Ccb $cc "gb ta" leaf_mim]
+    append text "* gate coupling, bottom plates on the gates to keep their parasitic off the tails\n"
+    append text [repeat Cca $cc "tb ga" leaf_mim]
+    append text [repeat Ccb $cc "ta gb" leaf_mim]
     append text "* gate bias\n"
     append text [chain Rga $rg ga vg4]
     append text [chain Rgb $rg gb vg4]

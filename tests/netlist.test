@@ -50,13 +50,6 @@ test netlist-1 {M4 is 48 um a side and Cs is 8 units at the committed sizes} -bo
     list $status [total_width $path M4a] [total_width $path M4b] [count_instances $path {XCs[ab]_*}]
 } -result {0 48.0 48.0 8}
 
-test netlist-2 {the committed netlist is what the writer makes of the committed sizes} -body {
-    lassign [write_with clean] status output path
-    set fd [open $path]; set fresh [read $fd]; close $fd
-    set fd [open [file join $::root netlist norma_yneg.spice]]; set committed [read $fd]; close $fd
-    expr {$fresh eq $committed}
-} -result 1
-
 test netlist-3 {a garbled count fails and names its entry} -body {
     lassign [write_with sizes_garbled_m4] status output
     list $status [string match {*yneg.m4_units*twelve*} $output]

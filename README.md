@@ -6,6 +6,8 @@ Build every netlist and layout from `design/sizes.tcl` into `build/`:
 
     make
 
+The schematic netlists in `netlist/` are typed by `design/netlist.tcl` and committed. After a change of sizes, copy `build/netlist/*.spice` over them, since the sign-off fails while the two differ.
+
 Run our tests, then the whole sign-off, then print the open items:
 
     make test
