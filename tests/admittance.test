@@ -11,4 +11,10 @@ test admittance-1 {known conductance, capacitance and bias current read back wit
         [format %.3f [dict get $figures i4_ma]]
 } -result {1.000 60.00 0.250}
 
+# (20 fF + 40 fF) / 4 on top of the 50 fF between the pins
+test admittance-2 {unequal tail capacitances count half each, so both pins are read} -body {
+    set figures [run_deck admittance.sp admittance_stub_unequal.sp]
+    format %.2f [dict get $figures c_neg_ff]
+} -result 65.00
+
 cleanupTests
