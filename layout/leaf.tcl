@@ -20,14 +20,21 @@ namespace eval leaf {
     variable mcon_gap 0.08
     variable poly_cap 0.13
 
+    # two-contact M4 gate pad: contact pitch, metal1 tall enough for its minimum area, and the
+    # neck's spacing to the diffusion
+    variable cut_pitch 0.34
+    variable landing 0.38
+    variable neck_gap 0.075
+
     # wells and spacing on the unit pitch
     variable well_over 0.18
     variable diff_space 0.30
 
     # split straps: the share of its contact column that each metal1 strap covers, the source's
     # from the bottom and the drain's from the top. The drain strap is short because only the
-    # source li carries current whose drop degenerates gm.
-    variable source_share 0.45
+    # source li carries current whose drop degenerates gm, and the source strap stops short of it
+    # to keep ta-sa coupling down.
+    variable source_share 0.75
     variable drain_share 0.2
 
     # MiM unit. The top-plate contact stays well inside the plate, so that the metal4 over it
@@ -83,6 +90,9 @@ proc leaf::mos {name kind width length {split 0}} {
     variable pad_gap
     variable mcon_gap
     variable poly_cap
+    variable cut_pitch
+    variable landing
+    variable neck_gap
     variable well_over
     variable diff_space
     variable source_share
@@ -102,25 +112,44 @@ proc leaf::mos {name kind width length {split 0}} {
 
     # diffusion and gate
     draw::rect $diffusion -$edge 0 $edge $width
-    set pad_top [expr {-$pad_gap}]
-    set pad_bottom [expr {$pad_top - $pad}]
-    draw::rect poly -$half $pad_top $half [expr {$width + $poly_cap}]
-    set pad_half [expr {max($pad / 2.0, $half)}]
-    draw::rect poly [expr {min($gate_x - $pad_half, -$half)}] $pad_bottom \
-        [expr {max($gate_x + $pad_half, $half)}] $pad_top
+    draw::rect poly -$half -$pad_gap $half [expr {$width + $poly_cap}]
 
-    # gate contact, li, mcon
-    set pc_top [expr {$pad_top - ($pad - $cut) / 2.0}]
-    set pc_bottom [expr {$pc_top - $cut}]
-    set mcon_top [expr {$pc_bottom - $mcon_gap}]
-    set mcon_bottom [expr {$mcon_top - $cut}]
+    # Gate pad. A split finger takes two contacts stacked down the pad with the mcon between
+    # them, and a neck as wide as the pad up to the diffusion spacing, because the gate
+    # resistance matters on M4 and the pad there has room only along y.
+    set cuts [expr {$split ? 2 : 1}]
+    set pad_top [expr {-$pad_gap}]
+    set pad_bottom [expr {$pad_top - $pad - ($cuts - 1) * $cut_pitch}]
+    set pad_half [expr {max($pad / 2.0, $half)}]
+    set pad_left [expr {min($gate_x - $pad_half, -$half)}]
+    set pad_right [expr {max($gate_x + $pad_half, $half)}]
+    draw::rect poly $pad_left $pad_bottom $pad_right $pad_top
+    if {$split} {
+        draw::rect poly $pad_left $pad_top $pad_right -$neck_gap
+    }
+
+    # gate contacts, li, mcon
     set x1 [expr {$gate_x - $cut / 2.0}]
     set x2 [expr {$gate_x + $cut / 2.0}]
-    draw::rect li $x1 $mcon_bottom $x2 $pad_top
-    draw::rect pc $x1 $pc_bottom $x2 $pc_top
+    set pc_top [expr {$pad_top - ($pad - $cut) / 2.0}]
+    for {set index 0} {$index < $cuts} {incr index} {
+        set top [expr {$pc_top - $index * $cut_pitch}]
+        draw::rect pc $x1 [expr {$top - $cut}] $x2 $top
+    }
+    set pc_bottom [expr {$pc_top - ($cuts - 1) * $cut_pitch - $cut}]
+    if {$cuts > 1} {
+        set mcon_top [expr {$pc_top - $cut}]
+        set reach [expr {$landing / 2.0}]
+    } else {
+        set mcon_top [expr {$pc_bottom - $mcon_gap}]
+        set reach [expr {$cut / 2.0 + $metal_over}]
+    }
+    set mcon_bottom [expr {$mcon_top - $cut}]
+    draw::rect li $x1 [expr {min($mcon_bottom, $pc_bottom - $li_over)}] $x2 $pad_top
     draw::rect mcon $x1 $mcon_bottom $x2 $mcon_top
-    set gate_bottom [expr {$mcon_bottom - $metal_over}]
-    set gate_top [expr {$mcon_top + $metal_over}]
+    set middle [expr {$mcon_top - $cut / 2.0}]
+    set gate_bottom [expr {$middle - $reach}]
+    set gate_top [expr {$middle + $reach}]
     draw::rect m1 [expr {$gate_x - $strip / 2.0}] $gate_bottom [expr {$gate_x + $strip / 2.0}] $gate_top
 
     # source and drain columns

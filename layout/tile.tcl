@@ -10,7 +10,6 @@ namespace eval tile {
     variable via3 0.32
     variable via_over 0.06
     variable via_end 0.1
-    variable via_gap 0.7
 
     # rows
     variable bottom_clear 0.19
@@ -39,12 +38,29 @@ namespace eval tile {
     variable mim_space 0.84
     variable column_space 1.6
     variable tab 1.0
-    variable tab_inset 2.0
     variable plate_tab 0.6
-    variable line_pitch 0.9
     variable cs_stack 2
     variable cc_stack 2
     variable block_gap 3.5
+    variable cc_land 1.2
+
+    # Cs plate bars, and the sa and sb straps from them to the bars over the M4 source buses
+    variable plate_bar 1.0
+    variable plate_gap 0.6
+    variable bar_gap 0.4
+    variable tab_low 0.2
+    variable strap 0.6
+    variable strap_gap 0.6
+    variable strap_sites 2
+    variable source_gap 0.3
+
+    # vdd feed: a metal2 bar on the n ring's bottom side reaching down over the Cs plate bars,
+    # where metal2 is free, and metal3 straps from it to the M5 vdd buses
+    variable vdd_strap 2.0
+    variable vdd_pitch 2.8
+    variable vdd_bar 0.9
+    variable vdd_below 4.0
+    variable pin_size 1.0
 
     # gate resistors
     variable res_clear 1.0
@@ -184,6 +200,7 @@ proc tile::tie_sides {net left right levels} {
 # Buses and the row's tap strip span left to right. Returns the row's top edge, its bus heights
 # and the height of its tap strip.
 proc tile::row {leaf kind bottom top units y left right {centre 0.0}} {
+    variable thin
     variable track
     variable bus
     variable bottom_clear
@@ -228,6 +245,11 @@ proc tile::row {leaf kind bottom top units y left right {centre 0.0}} {
                 error "tile: row of $leaf has no bus for $net"
             }
             drop [expr {$x + [leaf::get $leaf $terminal]}] [expr {$device + $width / 2.0}] $at(top,$net)
+        }
+
+        # a source whose net also runs below the row leaves both ways, past the gate bus
+        if {[info exists at(bottom,$source)] && $source ne $gate} {
+            drop [expr {$x + [leaf::get $leaf s]}] [expr {$device + $width / 2.0}] $at(bottom,$source) $thin
         }
         if {![info exists at(bottom,$gate)]} {
             error "tile: row of $leaf has no gate bus for $gate"
@@ -349,23 +371,6 @@ proc tile::column_height {count} {
     variable mim_space
     set length [leaf::get leaf_mim length]
     return [expr {$count * $length + ($count - 1) * $mim_space}]
-}
-
-# Top plate up to a metal3 pad at x, y: metal4 tab from the strip, via3, and a via2 beside it
-# toward the side the metal2 comes from
-proc tile::top_pad {x y strip_top toward} {
-    variable tab
-    variable via3
-    variable via_over
-    variable via_end
-    variable via_gap
-    set x2 [expr {$x + $toward * $via_gap}]
-    draw::rect m4 [expr {$x - $tab / 2.0}] $strip_top [expr {$x + $tab / 2.0}] [expr {$y + $via3 / 2.0 + $via_end}]
-    via via3 $x $y
-    set half [expr {$via3 / 2.0 + $via_over}]
-    draw::rect m3 [expr {min($x, $x2) - $half}] [expr {$y - $half}] [expr {max($x, $x2) + $half}] [expr {$y + $half}]
-    via via2 $x2 $y
-    return $x2
 }
 
 # Terminals {x net} sorted by x, with neighbours of one net closer than pitch taken as a pair.
@@ -558,7 +563,8 @@ proc tile::m4_band {order y left right ends} {
     swap $cross $gate_low $gate_high [dict get $ends gb] [tcl::mathfunc::max {*}$low_x(gb)] \
         [tcl::mathfunc::min {*}$low_x(ga)] [dict get $ends ga]
 
-    return [dict create far $far top [expr {$far + $bus / 2.0}] gate $gate_high levels $levels]
+    return [dict create far $far top [expr {$far + $bus / 2.0}] gate $gate_high levels $levels \
+        buses [array get level]]
 }
 
 # Gate resistor chain of vertical segments hanging from y_top, the first at x and the others
@@ -611,61 +617,174 @@ proc tile::cs_width {half} {
 }
 
 # Cs columns left to right from x, mimcap tops at y_top, each half in columns of up to cs_stack
-# units in ABBA order; plates rise to two metal2 lines above the array. Returns the right edge
-# and the bottom of the array, and the places clear of tabs and pads where a spine may land:
-# the gaps between columns and the middles of the columns.
+# units in ABBA order. Returns the right edge and the bottom of the array and the columns as
+# {x top_net bottom_net}.
 proc tile::cs_array {x y_top half} {
     variable cs_stack
     variable column_space
-    variable mim_clear
-    variable line_pitch
-    variable via2
-    variable via3
-    variable via_over
-    variable via_end
-    variable tab
-    variable tab_inset
     set width [leaf::get leaf_mim width]
-    set inset [leaf::get leaf_mim inset]
-    set plate [leaf::get leaf_mim plate]
 
     set columns [expr {($half + $cs_stack - 1) / $cs_stack}]
-    set line(sb) [expr {$y_top + $mim_clear + $via3 / 2.0 + $via_over}]
-    set line(sa) [expr {$line(sb) + $line_pitch}]
     set nets {a {sa sb} b {sb sa}}
     set left_units(a) $half
     set left_units(b) $half
     set bottom $y_top
-    set places {}
+    set placed {}
     set step [expr {$width + $column_space}]
     for {set index 0} {$index < 2 * $columns} {incr index} {
         set tag [expr {($index % 4 == 0 || $index % 4 == 3) ? "a" : "b"}]
         set units [expr {min($cs_stack, $left_units($tag))}]
         incr left_units($tag) -$units
-        lassign [dict get $nets $tag] top_net bottom_net
         set cx [expr {$x + $index * $step}]
         set cy [expr {$y_top - [column_height $units]}]
         block $cx $cy 1 $units
         set bottom [expr {min($bottom, $cy)}]
-
-        # bottom plate tab up to its line
-        set tx [expr {$cx + $tab_inset}]
-        draw::rect m3 [expr {$tx - $tab / 2.0}] [expr {$y_top + $plate}] [expr {$tx + $tab / 2.0}] \
-            [expr {$line($bottom_net) + $via2 / 2.0 + $via_end}]
-        via via2 $tx $line($bottom_net)
-
-        # top plate up to its line
-        top_pad [expr {$cx + $width - $tab_inset}] $line($top_net) [expr {$y_top - $inset}] -1
-        lappend places [expr {$cx + $width / 2.0}]
-        if {$index > 0} {
-            lappend places [expr {$cx - $column_space / 2.0}]
-        }
+        lappend placed [concat $cx [dict get $nets $tag]]
     }
     set right [expr {$x + (2 * $columns - 1) * $step + $width}]
-    foreach net {sa sb} {
-        wire $net $line($net) [expr {$x - $plate}] [expr {$right + $plate}]
+    return [list $right $bottom $placed]
+}
+
+# Contacts of layer filling a metal rectangle, kept in by the enclosure the metals need
+proc tile::cuts {layer x1 y1 x2 y2} {
+    variable via_over
+    draw::rect $layer [expr {min($x1, $x2) + $via_over}] [expr {min($y1, $y2) + $via_over}] \
+        [expr {max($x1, $x2) - $via_over}] [expr {max($y1, $y2) - $via_over}]
+}
+
+# Plate bars over the Cs array from left to right: sa on metal3 and, above it, sb on metal4.
+# Each column takes its sa plate up its left part and its sb plate up its right part. A plate
+# on the other layer than its bar changes layer through a via3 block: the sa top plate inside
+# the sa bar, the sb bottom plate on a metal3 tab below the sa bar. Returns the bar bottoms.
+proc tile::cs_bars {columns y_top left right} {
+    variable mim_clear
+    variable plate_bar
+    variable plate_gap
+    variable bar_gap
+    variable tab_low
+    set width [leaf::get leaf_mim width]
+    set inset [leaf::get leaf_mim inset]
+    set plate [leaf::get leaf_mim plate]
+    set metal4_edge [expr {$y_top - $inset + $leaf::metal4_over}]
+
+    set sa_bottom [expr {$y_top + $mim_clear}]
+    set sa_top [expr {$sa_bottom + $plate_bar}]
+    set sb_bottom [expr {$sa_top + $bar_gap}]
+    set sb_top [expr {$sb_bottom + $plate_bar}]
+    draw::rect m3 $left $sa_bottom $right $sa_top
+    draw::rect m4 $left $sb_bottom $right $sb_top
+
+    foreach column $columns {
+        lassign $column cx top_net
+        set middle [expr {$cx + $width / 2.0}]
+        set sa_left [expr {$cx + $inset - $leaf::metal4_over}]
+        set sa_right [expr {$middle - $plate_gap / 2.0}]
+        set sb_left [expr {$middle + $plate_gap / 2.0}]
+        set sb_right [expr {$cx + $width - $inset + $leaf::metal4_over}]
+        if {$top_net eq "sa"} {
+            # sa top plate up into the sa bar; sb bottom plate through a tab below it
+            draw::rect m4 $sa_left $metal4_edge $sa_right $sa_top
+            cuts via3 $sa_left $sa_bottom $sa_right $sa_top
+            set tab_top [expr {$sa_bottom - $bar_gap}]
+            draw::rect m3 $sb_left [expr {$y_top + $plate}] [expr {$cx + $width + $plate}] $tab_top
+            draw::rect m4 $sb_left [expr {$y_top + $tab_low}] $sb_right $sb_bottom
+            cuts via3 $sb_left [expr {$y_top + $tab_low}] $sb_right $tab_top
+        } else {
+            # sa bottom plate straight up into the sa bar, sb top plate up to the sb bar
+            draw::rect m3 [expr {$cx - $plate}] [expr {$y_top + $plate}] $sa_right $sa_bottom
+            draw::rect m4 $sb_left $metal4_edge $sb_right $sb_bottom
+        }
     }
-    return [list $right $bottom $places]
+    return [list $sa_bottom $sb_bottom]
+}
+
+# Vertical strap of net on metal3 or metal4 from bottom to top, with contacts onto every metal2
+# bus of the net that it crosses. A metal4 strap lands through metal3 pads of its own width, and
+# pads of buses closer than the metal3 spacing merge into one.
+proc tile::strap {net layer x1 x2 bottom top} {
+    variable buses
+    variable bus
+    variable via_over
+    variable source_gap
+    draw::rect $layer $x1 $bottom $x2 $top
+    set pads {}
+    foreach entry $buses {
+        lassign $entry name y b1 b2
+        if {$name ne $net || $b1 > $x1 || $b2 < $x2 || $y < $bottom || $y > $top} {
+            continue
+        }
+        cuts via2 $x1 [expr {$y - $bus / 2.0}] $x2 [expr {$y + $bus / 2.0}]
+        set pad [expr {$bus / 2.0 + $via_over}]
+        lappend pads [list [expr {$y - $pad}] [expr {$y + $pad}]]
+    }
+    if {$layer ne "m4"} {
+        return
+    }
+    set merged {}
+    foreach pad [lsort -real -index 0 $pads] {
+        lassign $pad low high
+        if {[llength $merged] && $low - [lindex $merged end 1] < $source_gap} {
+            lset merged end 1 [expr {max($high, [lindex $merged end 1])}]
+        } else {
+            lappend merged $pad
+        }
+    }
+    foreach pad $merged {
+        lassign $pad low high
+        draw::rect m3 $x1 $low $x2 $high
+        cuts via3 $x1 $low $x2 $high
+    }
+}
+
+# x range of the strap of net at a site, sa left of sb at even sites and right of it at odd ones
+proc tile::strap_x {site index net} {
+    variable strap
+    variable strap_gap
+    set left [expr {($net eq "sa") == ($index % 2 == 0)}]
+    set x1 [expr {$left ? $site - $strap_gap / 2.0 - $strap : $site + $strap_gap / 2.0}]
+    return [list $x1 [expr {$x1 + $strap}]]
+}
+
+# Straps of sa on metal3 and sb on metal4 from the plate bars up to top, side by side at each site
+proc tile::straps {sites sa_bottom sb_bottom top} {
+    set index 0
+    foreach site $sites {
+        strap sa m3 {*}[strap_x $site $index sa] $sa_bottom $top
+        strap sb m4 {*}[strap_x $site $index sb] $sb_bottom $top
+        incr index
+    }
+}
+
+# Metal3 vdd straps from bottom to top on a pitch across left to right, in the gaps that the
+# taken x ranges leave. In each gap, metal3 and metal4 over the feed bar from bottom to bar
+# carry the current along the bar, from -bar to bar.
+proc tile::vdd_straps {left right taken bottom bar top} {
+    variable vdd_strap
+    variable vdd_pitch
+    variable strap_gap
+    set taken [lsort -real -index 0 $taken]
+    lappend taken [list $right $right]
+    set from $left
+    foreach range $taken {
+        lassign $range low high
+        set room [expr {$low - $strap_gap - $from}]
+        if {$room > $vdd_strap} {
+            draw::rect m3 $from -$bar [expr {$from + $room}] $bar
+            draw::rect m4 $from -$bar [expr {$from + $room}] $bar
+            cuts via2 $from -$bar [expr {$from + $room}] $bar
+            cuts via3 $from -$bar [expr {$from + $room}] $bar
+        }
+        set count [expr {int(($room + $vdd_pitch - $vdd_strap) / $vdd_pitch)}]
+        if {$count > 0} {
+            set step [expr {$count > 1 ? ($room - $vdd_strap) / ($count - 1) : 0.0}]
+            set start [expr {$count > 1 ? $from : $from + ($room - $vdd_strap) / 2.0}]
+            for {set index 0} {$index < $count} {incr index} {
+                set x1 [expr {$start + $index * $step}]
+                strap vdd m3 $x1 [expr {$x1 + $vdd_strap}] $bottom $top
+            }
+        }
+        set from [expr {max($from, $high + $strap_gap)}]
+    }
 }
 
 # x plan of the enable devices from x0: nMOS row, then the pMOS row in its own n ring
@@ -757,11 +876,19 @@ proc tile::yneg {} {
     variable mim_clear
     variable plate_tab
     variable tab
-    variable via_gap
     variable tail_ring
-    variable line_pitch
+    variable plate_bar
+    variable strap
+    variable strap_gap
+    variable strap_sites
+    variable source_gap
+    variable vdd_bar
+    variable vdd_below
+    variable pin_size
     variable cc_stack
     variable block_gap
+    variable cc_land
+    variable track
     variable res_clear
     variable res_pitch
     variable enable_n
@@ -798,7 +925,7 @@ proc tile::yneg {} {
     set ring_x [expr {$half + $ring_clear + $tap / 2.0}]
     set plate [leaf::get leaf_mim plate]
     set inset [leaf::get leaf_mim inset]
-    set pad_half [expr {$via3 / 2.0 + $via_over}]
+    set land [expr {$cc_land / 2.0}]
 
     # slots must leave room below for the Cs array and the enable devices between the vg4 drops
     set res_width [leaf::get leaf_rbias width]
@@ -817,18 +944,27 @@ proc tile::yneg {} {
     if {$res_x - $spine / 2.0 < $block_in - $plate} {
         error "tile: the M4 row is too wide for the Cc blocks to sit over the gate resistor slots"
     }
-    set pad_x [expr {$block_in - $mim_clear - $pad_half}]
+    set pad_x [expr {$block_in - $mim_clear}]
     set gate_tab_x [expr {$block_in - $plate - $plate_tab / 2.0}]
-    set ends [dict create ta [expr {$via_gap - $pad_x}] tb [expr {$pad_x - $via_gap}] \
+    set ends [dict create ta [expr {$land - $pad_x}] tb [expr {$pad_x - $land}] \
         gb [expr {-$gate_tab_x}] ga $gate_tab_x]
 
-    # Cs array in the p ring under the main n ring; its spines take the places nearest x = 0
+    # Cs array in the p ring under the main n ring, its plate bars reaching over the ring sides
     set p_top [expr {-$tap - $ring_space - $well_over}]
-    set cs_top [expr {$p_top - $tap / 2.0 - $ring_clear - $mim_clear - 2.0 * $pad_half - $line_pitch}]
+    set cs_top [expr {$p_top - $tap / 2.0 - $ring_clear - $mim_clear - $plate_bar}]
     set cs_x [expr {-$res_x + $bus / 2.0 + $mim_clear}]
-    lassign [cs_array $cs_x $cs_top [expr {$cs / 2}]] cs_right cs_bottom places
-    set places [lmap pair [lsort -real -index 0 [lmap x $places {list [expr {abs($x)}] $x}]] {lindex $pair 1}]
-    set spine_x [expr {max(abs([lindex $places 0]), abs([lindex $places 1])) + $spine / 2.0}]
+    lassign [cs_array $cs_x $cs_top [expr {$cs / 2}]] cs_right cs_bottom cs_columns
+    lassign [cs_bars $cs_columns $cs_top [expr {$cs_x - $plate}] [expr {$cs_right + $plate}]] sa_bar sb_bar
+
+    # strap sites spread over the part of the M4 row above the array
+    set site_half [expr {$strap + $strap_gap / 2.0}]
+    set site_left [expr {max($cs_x, -$m4_half) + $site_half}]
+    set site_right [expr {min($cs_right, $m4_half) - $site_half}]
+    set sites {}
+    for {set index 0} {$index < $strap_sites} {incr index} {
+        lappend sites [expr {$site_left + $index * ($site_right - $site_left) / max(1, $strap_sites - 1)}]
+    }
+    set spine_x [expr {max(abs($site_left), abs($site_right)) + $site_half}]
 
     # M5 rows in the main n ring, sa and sb apart on either side of vdd and swapping from row to row
     set y [expr {$tap / 2.0 + $ring_clear}]
@@ -851,7 +987,6 @@ proc tile::yneg {} {
     set n_top [expr {[dict get $band top] + $tail_ring + $tap / 2.0}]
     ring n -$ring_x 0 $ring_x $n_top
     tie_sides vdd -$ring_x $ring_x $levels
-    draw::pin vdd m1 [expr {-$ring_x - $tap / 2.0}] $tap [expr {-$ring_x + $tap / 2.0}] [expr {$n_top - $tap}]
 
     # Cc blocks clear of the M4 source buses, tall enough to take the tail and gate tabs:
     # Ccb (ta over gb) on the left, Cca (tb over ga) on the right
@@ -861,32 +996,63 @@ proc tile::yneg {} {
     if {$spine_x + $mim_clear > $block_in} {
         set floor [expr {max($floor, $top_bus + $via2 / 2.0 + $via_end + $mim_clear)}]
     }
-    set cc_bottom [expr {max($floor, $far + $tab / 2.0 + $inset - $height)}]
-    if {$gate - $pad_half < $cc_bottom - $plate} {
+    set cc_bottom [expr {max($floor, $far + $land + $inset - $height)}]
+    if {$gate - $land < $cc_bottom - $plate} {
         error "tile: a Cc block of $rows rows is too short to reach both the tail and the gate levels"
     }
     foreach side {-1 1} tail {ta tb} {
         set x [expr {$side < 0 ? -$block_in - $width : $block_in}]
         block $x $cc_bottom $columns $rows
+        # tail end: metal2, metal3 and metal4 stacked with full via blocks, the metal4 running
+        # on into the top plate
         set x3 [expr {$side * $pad_x}]
-        set x2 [expr {$x3 - $side * $via_gap}]
+        set x4 [expr {$x3 - $side * $cc_land}]
         set reach_in [expr {$side * ($block_in + $inset + $tab)}]
-        draw::rect m4 [expr {$x3 - $side * ($via3 / 2.0 + $via_end)}] [expr {$far - $tab / 2.0}] $reach_in [expr {$far + $tab / 2.0}]
-        via via3 $x3 $far
-        draw::rect m3 [expr {$x3 + $side * $pad_half}] [expr {$far - $pad_half}] [expr {$x2 - $side * $pad_half}] [expr {$far + $pad_half}]
-        via via2 $x2 $far
-        draw::pin $tail m2 [expr {$x2 - $side * ($via2 / 2.0 + $via_over)}] [expr {$far - $bus / 2.0}] \
-            [expr {$x2 - $side * $tab}] [expr {$far + $bus / 2.0}]
+        draw::rect m2 $x3 [expr {$far - $land}] $x4 [expr {$far + $land}]
+        draw::rect m3 $x3 [expr {$far - $land}] $x4 [expr {$far + $land}]
+        draw::rect m4 $x4 [expr {$far - $land}] $reach_in [expr {$far + $land}]
+        cuts via2 $x3 [expr {$far - $land}] $x4 [expr {$far + $land}]
+        cuts via3 $x3 [expr {$far - $land}] $x4 [expr {$far + $land}]
+        draw::pin $tail m2 [expr {$x4 - $side * $tab}] [expr {$far - $bus / 2.0}] $x4 [expr {$far + $bus / 2.0}]
 
-        # gate tab onto the bottom plate
+        # gate tab onto the bottom plate, with a metal2 landing as tall on the gate bus
         set edge [expr {$side * ($block_in - $plate)}]
-        draw::rect m3 $edge [expr {$gate - $pad_half}] [expr {$edge - $side * $plate_tab}] [expr {$gate + $pad_half}]
-        via via2 [expr {$side * $gate_tab_x}] $gate
+        set tab_end [expr {$edge - $side * $plate_tab}]
+        draw::rect m3 $edge [expr {$gate - $land}] $tab_end [expr {$gate + $land}]
+        draw::rect m2 $edge [expr {$gate - $land}] $tab_end [expr {$gate + $land}]
+        cuts via2 $edge [expr {$gate - $land}] $tab_end [expr {$gate + $land}]
     }
 
-    # sa and sb spines from the Cs array up to the M4 source buses
-    spine sa [lindex $places 0]
-    spine sb [lindex $places 1]
+    # source bars over the M4 source buses: sa on metal3 over its own and the vdd bus, sb on
+    # metal4 over its own bus and the sb bus of the M5 row below, landing through metal3 pads
+    # clear of the sa straps. The sb bar stays off the sa bar to keep sa-sb coupling down.
+    array set level [dict get $band buses]
+    set pad [expr {$bus / 2.0 + $via_over}]
+    set sa_low [expr {$level(sb) + $pad + $source_gap}]
+    set bar_top [expr {$level(sa) + $pad}]
+    draw::rect m3 -$m4_half $sa_low $m4_half $bar_top
+    cuts via2 -$m4_half [expr {$level(sa) - $bus / 2.0}] $m4_half [expr {$level(sa) + $bus / 2.0}]
+    draw::rect m4 -$m4_half [expr {$level(sb) - $track - $pad}] $m4_half [expr {$level(sb) + $pad}]
+    set gaps {}
+    set from -$m4_half
+    set index 0
+    foreach site $sites {
+        lassign [strap_x $site $index sa] x1 x2
+        lappend gaps $from [expr {$x1 - $source_gap}]
+        set from [expr {$x2 + $source_gap}]
+        incr index
+    }
+    lappend gaps $from $m4_half
+    foreach {x1 x2} $gaps {
+        if {$x2 - $x1 > 2.0 * $via_over + $via3} {
+            draw::rect m3 $x1 [expr {$level(sb) - $pad}] $x2 [expr {$level(sb) + $pad}]
+            cuts via3 $x1 [expr {$level(sb) - $pad}] $x2 [expr {$level(sb) + $pad}]
+            cuts via2 $x1 [expr {$level(sb) - $bus / 2.0}] $x2 [expr {$level(sb) + $bus / 2.0}]
+        }
+    }
+
+    # sa and sb straps from the Cs plate bars up to the source bars
+    straps $sites $sa_bar $sb_bar $bar_top
 
     # gate resistors in their slots, hanging from metal3 strips off the bottom plates
     set res_top [expr {$cc_bottom - $plate - $res_clear}]
@@ -938,6 +1104,29 @@ proc tile::yneg {} {
     via via1 $strap_x 0
     set end [expr {$via1 / 2.0 + $via_over}]
     draw::rect m2 [expr {$strap_x - $bus / 2.0}] [expr {$enable_top - $end}] [expr {$strap_x + $bus / 2.0}] $end
+
+    # vdd feed: a metal2 bar on the bottom side of the n ring with the pin in its middle, and
+    # metal3 straps from it to the vdd buses of the M5 rows, clear of the sa straps and the g5
+    # spine. The pin is small because the extracted port sits at its corner.
+    set bar_left [expr {-$ring_x - $tap / 2.0}]
+    set bar_right [expr {$ring_x + $tap / 2.0}]
+    set bar_low [expr {-$vdd_below}]
+    set bar_high [expr {$vdd_bar}]
+    draw::rect m2 $bar_left $bar_low $bar_right $bar_high
+    draw::pin vdd m2 [expr {-$pin_size / 2.0}] [expr {-$pin_size / 2.0}] [expr {$pin_size / 2.0}] [expr {$pin_size / 2.0}]
+    cuts via1 $bar_left [expr {-$tap / 2.0}] $bar_right [expr {$tap / 2.0}]
+
+    # the bar is registered as a bus, so that the straps land on it
+    wire vdd 0.0 $bar_left $bar_right
+    set taken {}
+    foreach site $sites {
+        lappend taken [list [expr {$site - $site_half}] [expr {$site + $site_half}]]
+    }
+    lappend taken [list [expr {$g5_x - $spine / 2.0}] [expr {$g5_x + $spine / 2.0}]]
+    set feed_top [tcl::mathfunc::max {*}[lmap entry $buses {
+        expr {[lindex $entry 0] eq "vdd" && [lindex $entry 1] < [dict get $band buses sb] ? [lindex $entry 1] : 0.0}}]]
+    vdd_straps [expr {-$ring_x + $tap}] [expr {$ring_x - $tap}] $taken -$bar_high $bar_high \
+        [expr {$feed_top + $bus / 2.0 + $via_over}]
 
     ring p -$p_x $p_bottom $p_x $p_top
     draw::pin vss m1 [expr {-$p_x - $tap / 2.0}] [expr {$p_bottom + $tap}] [expr {-$p_x + $tap / 2.0}] [expr {$p_top - $tap}]
