@@ -18,16 +18,11 @@ proc netlist::mos {name model width length} {
 }
 
 proc netlist::leaves {} {
-    set pw [sizes::length leaf_pfet.w 0.42 100]
-    set pl [sizes::length leaf_pfet.l 0.15 0.15]
-    set lw [sizes::length leaf_pfet_long.w 0.42 100]
-    set ll [sizes::length leaf_pfet_long.l 0.35 20]
-    set nw [sizes::length leaf_nfet_long.w 0.42 100]
-    set nl [sizes::length leaf_nfet_long.l 0.35 20]
-    set cw [sizes::length leaf_mim.w 1 30]
-    set cl [sizes::length leaf_mim.l 1 30]
-    set rw [sizes::length leaf_rbias.w 0.35 0.35]
-    set rl [sizes::length leaf_rbias.l 0.5 100]
+    lassign [sizes::leaf leaf_pfet] pw pl
+    lassign [sizes::leaf leaf_pfet_long] lw ll
+    lassign [sizes::leaf leaf_nfet_long] nw nl
+    lassign [sizes::leaf leaf_mim] cw cl
+    lassign [sizes::leaf leaf_rbias] rw rl
 
     set text {}
     foreach {leaf model width length} [list \
@@ -51,14 +46,8 @@ proc netlist::repeat {prefix count nodes leaf} {
 }
 
 proc netlist::yneg {} {
-    set m4 [sizes::even yneg.m4_units]
-    set m5 [sizes::even yneg.m5_units]
-    set cs [sizes::even yneg.cs_units]
-    set cc [sizes::count yneg.cc_units]
-    set rg [sizes::count yneg.rg_segments]
-    set dummies [sizes::count yneg.dummies]
-    set m4_rows [sizes::count yneg.m4_rows]
-    set m5_rows [sizes::count yneg.m5_rows]
+    set counts [sizes::yneg]
+    dict with counts {}
 
     set text ".subckt norma_yneg ta tb vdd vss vbp vg4 en\n"
     append text "* cross-coupled pair\n"

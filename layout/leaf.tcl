@@ -237,23 +237,23 @@ proc leaf::rbias {name width length} {
 }
 
 proc leaf::leaf_pfet {} {
-    mos leaf_pfet p [sizes::length leaf_pfet.w 0.42 100] [sizes::length leaf_pfet.l 0.15 0.15] 1
+    mos leaf_pfet p {*}[sizes::leaf leaf_pfet] 1
 }
 
 proc leaf::leaf_pfet_long {} {
-    mos leaf_pfet_long p [sizes::length leaf_pfet_long.w 0.42 100] [sizes::length leaf_pfet_long.l 0.35 20]
+    mos leaf_pfet_long p {*}[sizes::leaf leaf_pfet_long]
 }
 
 proc leaf::leaf_nfet_long {} {
-    mos leaf_nfet_long n [sizes::length leaf_nfet_long.w 0.42 100] [sizes::length leaf_nfet_long.l 0.35 20]
+    mos leaf_nfet_long n {*}[sizes::leaf leaf_nfet_long]
 }
 
 proc leaf::leaf_mim {} {
-    mim leaf_mim [sizes::length leaf_mim.w 1 30] [sizes::length leaf_mim.l 1 30]
+    mim leaf_mim {*}[sizes::leaf leaf_mim]
 }
 
 proc leaf::leaf_rbias {} {
-    rbias leaf_rbias [sizes::length leaf_rbias.w 0.35 0.35] [sizes::length leaf_rbias.l 0.5 100]
+    rbias leaf_rbias {*}[sizes::leaf leaf_rbias]
 }
 
 # Draw every leaf into a cell of its own name and save it under folder

@@ -898,14 +898,8 @@ proc tile::yneg {} {
     set buses {}
     array unset reach
 
-    set m4 [sizes::even yneg.m4_units]
-    set m5 [sizes::even yneg.m5_units]
-    set cs [sizes::even yneg.cs_units]
-    set cc [sizes::count yneg.cc_units]
-    set rg [sizes::count yneg.rg_segments]
-    set m4_rows [sizes::count yneg.m4_rows]
-    set m5_rows [sizes::count yneg.m5_rows]
-    set dummies [sizes::count yneg.dummies 0]
+    set counts [sizes::yneg]
+    dict with counts {}
     if {$m4_rows != 1} {
         error "tile: the tail routing takes one M4 row, not $m4_rows"
     }

@@ -61,3 +61,36 @@ proc sizes::even {name} {
     }
     return $value
 }
+
+# Width and length limits of each leaf unit, in um: {wmin wmax lmin lmax}
+set sizes::leaf_limits {
+    leaf_pfet      {0.42 100 0.15 0.15}
+    leaf_pfet_long {0.42 100 0.35 20}
+    leaf_nfet_long {0.42 100 0.35 20}
+    leaf_mim       {1 30 1 30}
+    leaf_rbias     {0.35 0.35 0.5 100}
+}
+
+# {w l} of one leaf unit
+proc sizes::leaf {name} {
+    variable leaf_limits
+    if {![dict exists $leaf_limits $name]} {
+        error "sizes: no leaf named $name"
+    }
+    lassign [dict get $leaf_limits $name] wmin wmax lmin lmax
+    list [length $name.w $wmin $wmax] [length $name.l $lmin $lmax]
+}
+
+# Unit counts of norma_yneg, as the netlist writer and the tiler both read them.
+# The pairs are common-centroid, so their counts and Cs's halves are even.
+proc sizes::yneg {} {
+    dict create \
+        m4 [even yneg.m4_units] \
+        m5 [even yneg.m5_units] \
+        cs [even yneg.cs_units] \
+        cc [count yneg.cc_units] \
+        rg [count yneg.rg_segments] \
+        dummies [count yneg.dummies] \
+        m4_rows [count yneg.m4_rows] \
+        m5_rows [count yneg.m5_rows]
+}
