@@ -20,7 +20,7 @@ The plan was reviewed before any cell existed. The table gives, for each finding
    * - F2
      - The plain form misses g_ds4, g_mb4, C_gs4, C_gd4 and the Cc path, and is 30% off in G_neg.
      - high
-     - A second model form with those terms. The first schematic probe of ``norma_yneg`` gives -1.21 mS and -26 fF against -1.65 mS and -84 fF from the plain form, which confirms the case.
+     - A second model form with those terms. The first schematic probe of ``norma_yneg`` gives -1.21 mS and -26 fF against -1.65 mS and -84 fF from the plain form, which confirms the case. The extracted cell gives -1.15 mS and +7 fF at tt, so the second form must also take the layout's parasitics into account.
      - The ``admittance`` deck runs on the extracted cell. The second form and its rows are not built yet (pending ``norma:model:yneg-second-form`` and both admittance rows).
    * - F3
      - A constant-gm loop with ``res_xhigh_po`` against ``res_high_po`` loads spreads the gain by 4.3 dB.
@@ -41,7 +41,7 @@ The plan was reviewed before any cell existed. The table gives, for each finding
      - The planned grid and faults exceed the CI time, and a size fault without a rebuild is never caught.
      - high
      - Rows at the four vertices, one IIP3 level, faults at tt. Every netlist and layout is made from ``design/sizes.tcl`` by ``make``.
-     - ``.ci/run`` prints the sign-off wall time. The stage times on ``norma_yneg`` are in the design document. The faults are not built yet (pending).
+     - ``.ci/run`` prints the sign-off wall time. The stage times on ``norma_yneg`` are in the design document (42 s for the whole sign-off on 2 cores). The faults are not built yet (pending).
    * - F7
      - The IM3 sits near the simulator's tolerances and its slope tends to 5 near the notch.
      - high

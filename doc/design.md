@@ -84,6 +84,67 @@ The `admittance` bench drives the two tail pins differentially at 0.9 GHz with b
 
 Against the plain form at the chosen sizes (-1.65 mS, -84 fF) the schematic gives 27% less conductance and a third of the capacitance. This is the gap that the design review found (F2). The short pMOS has g_ds4 at about 13% of g_m4, and C_gs4, C_gd4 and the M4 drain junctions add positive capacitance at the tails, which the plain form leaves out. The second model form with those terms, and the sizing command that inverts it, are the next step. The admittance rows of the specification compare that second form with the extracted cell, so they stay on the pending list until it exists.
 
+## Layout
+
+`norma_yneg` is tiled by `layout/tile.tcl` from leaves drawn by `layout/leaf.tcl`, all sizes read from `design/sizes.tcl`. `make` writes it to `build/gds/norma_yneg.gds`. The cell is 69.8 x 64.65 um, 4,521 um² against a budget of 5,000 um².
+
+M4 is one row, ABBA, with two shorted dummies at each end. Its drains leave upward to the tail rails and its sources downward to the source bars, so the tails never run beside a source bus. M5 is two rows, ABBA over BAAB, with dummies at each end, and a vdd bus separates the sa and sb buses. One n-tap ring to `vdd` holds all the pMOS rows. The two Cc blocks of 2 x 2 MiM units sit past the ends of the M4 row, with their top plates on the tails and their bottom plates on the gates. The gate resistors stand in p-ring slots under them. Cs, eight units in four columns, sits below the pMOS rows with its sa bar on metal3 and its sb bar on metal4, fed straight from the plates. The enable devices sit beside Cs, the nMOS inside a p-tap ring to `vss` and the pMOS in an n-ring of their own. All port labels are on metal in the top cell.
+
+The sign-off extracts the cell with wire resistance (`parasitics = "rc"`), because the cell works at 0.9 GHz where a few tens of ohms in the source and gate paths move its admittance.
+
+## Extracted admittance
+
+The first layout put the MiM plates over the pMOS rows, and its extracted tail-to-source couplings of 24 to 27 fF turned C_neg positive (+34 fF at tt, capacitance only). The current layout keeps the MiM units off the rows and brings every tail coupling but the one in parallel with Cc under 4.2 fF. The remaining tail couplings in fF, from the extracted netlist of the run below:
+
+| Net | ta | tb |
+| --- | --- | --- |
+| opposite gate, in parallel with Cc | 22.1 | 22.1 |
+| own source | 4.1 | 4.1 |
+| vdd | 3.4 | 3.3 |
+| vss | 2.1 | 2.1 |
+| other tail | 1.8 | 1.8 |
+| own gate | 1.0 | 1.0 |
+| opposite source | 0.6 | 0.1 |
+
+The run `signoff run signoff/norma_mixer.toml` gave, from the `admittance` deck on the extracted cell:
+
+| Corner | M4 current (mA) | G_neg (mS) | C_neg (fF) |
+| --- | --- | --- | --- |
+| tt | 0.381 | -1.146 | +7.4 |
+| ss | 0.378 | -1.223 | +12.6 |
+| ff | 0.384 | -1.021 | +4.2 |
+| sf | 0.377 | -1.145 | +7.8 |
+| fs | 0.385 | -1.139 | +7.5 |
+
+At tt the schematic gives -1.207 mS and -26.4 fF. The extracted conductance is 5% less, but the extracted capacitance is positive, so as drawn the cell adds to the tail capacitance instead of cancelling it. Setting each net's extracted resistors to 1 mOhm in turn, in a copy of the tt run, splits the loss:
+
+| Resistors shorted | M4 current (mA) | G_neg (mS) | C_neg (fF) |
+| --- | --- | --- | --- |
+| none | 0.381 | -1.146 | +7.35 |
+| sa, sb | 0.381 | -1.173 | +4.98 |
+| ga, gb | 0.381 | -1.140 | +2.97 |
+| ta, tb | 0.381 | -1.152 | +6.21 |
+| vdd | 0.384 | -1.151 | +6.89 |
+| all | 0.384 | -1.177 | -1.29 |
+
+About 8.6 fF is wire and contact resistance and about 25 fF is capacitance that the schematic does not have. Most of the resistance is inside the M4 unit. Magic puts the gate terminal at the middle of the 4 um finger, which gives about 640 ohm of poly per unit, and the single column of diffusion contacts gives about 53 ohm on source and drain. The gate node is the most sensitive one, because it reaches the opposite tail through Cc. Each fF from a gate to the other gate or to its own tail costs about 1.1 fF of C_neg, and each fF from a gate to a supply about 0.3 fF. These figures come from single-unit extractions and perturbed copies of the extracted netlist, run outside the sign-off.
+
+The sizing command must therefore size against the extracted cell and not the schematic. A multi-finger M4 unit with two contact columns would cut the unit resistance, and a larger Cs or g_m4 would make the parasitics a smaller share of C_neg. Both change the unit that `op` characterises, so they are left to the sizing step.
+
+## Sign-off times
+
+These are the times of the run above on this machine, from the sign-off's own report. The 2-core figures come from the same run under `taskset -c 0,1`, as CI has 2 cores.
+
+| Stage | 8 cores (s) | 2 cores (s) |
+| --- | --- | --- |
+| DRC of norma_yneg, KLayout deck and Magic full rules | 6.9 | 8.9 |
+| LVS of norma_yneg | 1.7 | 2.0 |
+| extraction of norma_yneg with resistance | 6.0 | 7.7 |
+| spec rows, 5 admittance and 20 enable runs | 15.3 | 41.3 |
+| whole sign-off, wall | 16.3 | 42.3 |
+
+One AC probe of the extracted cell, `ngspice -b run.sp` in the tt run folder on one core, takes 2.1 to 3.2 s including the model load. `signoff sim signoff/norma_mixer.toml admittance --corner tt` on one core takes 8.8 s in all. The combined model library loads in well under the 4.5 to 6.7 s that the plan assumed, so the plan's CI budget is conservative so far. The whole of `.ci/run` on a fresh clone took 21 s on 8 cores.
+
 ## Enable
 
 The `yneg_enable` bench runs two operating points, with `en` high and with `en` low, and prints the current that the cell draws from its own supply source. The reference diode of the M5 bias has a separate source, so it is not counted. The project row `yneg_off_current` holds the off current under 1 uA at the four supply and temperature vertices of every corner. A schematic run at tt, 27 C, 1.8 V (`signoff sim signoff/norma_mixer.toml yneg_enable --schematic --corner tt`) gave 0.769 mA on and 0.17 nA off, and at ff, 125 C, 2.0 V 0.807 mA on and 4.2 nA off.
