@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any cell existed. The table gives, for each finding, the failing case, its severity, what the project does about it, and the test or run that covers it. Where that test or run is not built yet, the table says so and ``signoff/pending`` has its row.
+The design review of the plan was made before any cell existed. The table gives, for each finding, the failing case, its severity, what the project does about it, and the test or run that covers it. Where that test or run is not built yet, the table says so and ``signoff/pending`` has its row.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any cell existed. The table gives, for each finding
      - The printed C_neg of (19) has the wrong unit, and a Newton start from (20) diverges.
      - high
      - The derived form is coded in ``lib/equations.tcl``. The closed-form inversion comes with ``yneg``.
-     - ``tests/equations.test`` checks the derived (19) by hand algebra and each limit of (20) in its own range. The inversion round trip is not built yet (pending ``norma:test:inversion``).
+     - ``tests/equations.test`` checks the derived (19) against closed-form values at one point, and each limit of (20) in its own range. The inversion round trip is not built yet (pending ``norma:test:inversion``).
    * - F2
      - The plain form misses g_ds4, g_mb4, C_gs4, C_gd4 and the Cc path, and is 30% off in G_neg.
      - high

@@ -7,7 +7,7 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
-# gm4 = 2 mS, gds5 = 0.1 mS, C = Cds5 + 2Cs = 1 pF, w = 1e9 rad/s, by hand:
+# gm4 = 2 mS, gds5 = 0.1 mS, C = Cds5 + 2Cs = 1 pF, w = 1e9 rad/s, worked out:
 # D = 2.1e-3^2 + 1e-3^2 = 5.41e-6
 # G = -1e-3 (1e-4 * 2.1e-3 + 1e-6) / D = -0.223660 mS
 # C_neg = -4e-6 * 1e-12 / (2 D) = -369.686 fF
