@@ -20,12 +20,13 @@ build/gds/norma_yneg.gds: $(SIZES) $(wildcard layout/*.tcl)
 	mkdir -p build/gds build/mag
 	$(MAGIC) layout/build.tcl < /dev/null
 
-# Our tests, then the whole sign-off; the verdict is its last line
+# Our tests, then the whole sign-off; the verdict is its last line, and OPEN exits 0
 test: all
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	start=$$(date +%s); \
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.out; \
+	signoff run $(CONFIG) > build/signoff.out 2>&1 || status=1; \
+	cat build/signoff.out; \
 	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
