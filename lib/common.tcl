@@ -39,7 +39,7 @@ proc norma::spec_corners {} {
     variable limits_file
     set text [read_file [file join $root $limits_file]]
     set corners {}
-    foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $text] 0 end] {
+    foreach block [regexp -all -inline -indices {\[\[corner\]\]} $text] {
         set tail [string range $text [lindex $block 1] end]
         if {[regexp -line {^name\s*=\s*"([^"]+)"} $tail -> name]} {
             lappend corners $name

@@ -47,4 +47,9 @@ test dispatch-9 {tile of the undrawn top cell fails} -body {
     list $code [string match {*not drawn yet*} $output]
 } -result {1 1}
 
+test dispatch-10 {every corner and both ends of the temperature range of the specification pass} -body {
+    source [file join $::root lib common.tcl]
+    list [norma::check_corners {tt ss ff sf fs}] [norma::check_temps {-40 125}] [norma::check_kit sky130]
+} -result {{tt ss ff sf fs} {-40 125} sky130}
+
 cleanupTests
