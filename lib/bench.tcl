@@ -3,12 +3,7 @@
 proc norma::bench_names {} {
     variable root
     variable config_file
-    set text [read_file [file join $root $config_file]]
-    set names {}
-    foreach {-> name} [regexp -all -inline -line {^\[\[bench\]\]\s*\nname\s*=\s*"([^"]+)"} $text] {
-        lappend names $name
-    }
-    return $names
+    block_names [file join $root $config_file] bench
 }
 
 proc bench {args} {
@@ -23,7 +18,7 @@ proc bench {args} {
     set options [norma::options [lrange $args 1 end] {corners tt temps {} schematic 0}]
     set corners [norma::check_corners [dict get $options corners]]
     set extra {}
-    if {[llength [dict get $options temps]]} {
+    if {[llength [norma::user_list -temps [dict get $options temps]]]} {
         lappend extra --at temp=[join [norma::check_temps [dict get $options temps]] ,]
     }
     if {[dict get $options schematic] ni {0 1}} {

@@ -23,30 +23,78 @@ proc norma::read_file {path} {
     return $text
 }
 
+# Blocks of a TOML file as a list of {header body} pairs, the text before the
+# first header under the header "". Each body ends at the next table header.
+proc norma::toml_blocks {text} {
+    set blocks {}
+    set header ""
+    set body {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\[\[?)\s*([A-Za-z0-9_.-]+)\s*(\]\]?)\s*(#.*)?$} $line -> open key close]} {
+            lappend blocks $header [join $body \n]
+            set header $open$key$close
+            set body {}
+        } else {
+            lappend body $line
+        }
+    }
+    lappend blocks $header [join $body \n]
+    return $blocks
+}
+
+# Names of every [[kind]] block of a TOML file. A block without a name, with
+# two or with an empty one fails, and so does a name used twice.
+proc norma::block_names {path kind} {
+    set names {}
+    set index 0
+    foreach {header body} [toml_blocks [read_file $path]] {
+        if {$header ne "\[\[$kind\]\]"} {
+            continue
+        }
+        incr index
+        set where "[file tail $path]: \[\[$kind\]\] block $index"
+        set found [regexp -all -inline -line {^\s*name\s*=\s*"([^"]*)"} $body]
+        if {![llength $found]} {
+            fail "$where has no name"
+        }
+        if {[llength $found] > 2} {
+            fail "$where has more than one name"
+        }
+        set name [lindex $found 1]
+        if {$name eq ""} {
+            fail "$where has an empty name"
+        }
+        if {$name in $names} {
+            fail "$where repeats the name '$name'"
+        }
+        lappend names $name
+    }
+    return $names
+}
+
 # Kit and corner names of the specification
-proc norma::spec_kit {} {
+proc norma::spec_kit {{path {}}} {
     variable root
     variable limits_file
-    set text [read_file [file join $root $limits_file]]
-    if {![regexp -line {^kit\s*=\s*"([^"]+)"} $text -> kit]} {
-        fail "$limits_file names no kit"
+    if {$path eq ""} {
+        set path [file join $root $limits_file]
+    }
+    set preamble [lindex [toml_blocks [read_file $path]] 1]
+    if {![regexp -line {^\s*kit\s*=\s*"([^"]+)"} $preamble -> kit]} {
+        fail "[file tail $path] names no kit before its first table"
     }
     return $kit
 }
 
-proc norma::spec_corners {} {
+proc norma::spec_corners {{path {}}} {
     variable root
     variable limits_file
-    set text [read_file [file join $root $limits_file]]
-    set corners {}
-    foreach block [regexp -all -inline -indices {\[\[corner\]\]} $text] {
-        set tail [string range $text [lindex $block 1] end]
-        if {[regexp -line {^name\s*=\s*"([^"]+)"} $tail -> name]} {
-            lappend corners $name
-        }
+    if {$path eq ""} {
+        set path [file join $root $limits_file]
     }
+    set corners [block_names $path corner]
     if {![llength $corners]} {
-        fail "$limits_file has no corners"
+        fail "[file tail $path] has no corners"
     }
     return $corners
 }
@@ -62,9 +110,17 @@ proc norma::check_kit {kit} {
     return $kit
 }
 
+# A list given on the command line; bad list syntax is the user's error
+proc norma::user_list {option value} {
+    if {![string is list $value]} {
+        fail "$option '$value' is not a list"
+    }
+    return $value
+}
+
 proc norma::check_corners {corners} {
     set known [spec_corners]
-    if {![llength $corners]} {
+    if {![llength [user_list -corners $corners]]} {
         fail "no corner given"
     }
     foreach corner $corners {
@@ -75,16 +131,24 @@ proc norma::check_corners {corners} {
     return $corners
 }
 
+# Finite decimal numbers only, so that NaN, Inf and 0x10 are refused. The
+# range is checked on the scanned value, since Tcl compares "0200" as a string.
 proc norma::check_temps {temps} {
-    if {![llength $temps]} {
+    if {![llength [user_list -temps $temps]]} {
         fail "no temperature given"
     }
+    set result {}
     foreach temp $temps {
-        if {![string is double -strict $temp] || $temp < -40 || $temp > 125} {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $temp]} {
+            fail "temperature '$temp' is not a decimal number"
+        }
+        set value [scan $temp %g]
+        if {$value < -40 || $value > 125} {
             fail "temperature '$temp' is outside -40 to 125 C"
         }
+        lappend result [format %g $value]
     }
-    return $temps
+    return $result
 }
 
 # Options as -name value pairs against a dict of defaults

@@ -1,0 +1,42 @@
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+source [file join $::root lib common.tcl]
+
+proc case {name} {
+    file join $::root tests cases $name
+}
+
+test readers-1 {the specification's corners and kit} -body {
+    list [norma::spec_corners] [norma::spec_kit]
+} -result {{tt ss ff sf fs} sky130}
+
+test readers-2 {the configuration's benches} -body {
+    norma::block_names [file join $::root signoff norma_mixer.toml] bench
+} -result {admittance yneg_enable}
+
+test readers-3 {a corner block without a name fails and does not take the next block's} -body {
+    norma::spec_corners [case limits_corner_without_name.toml]
+} -returnCodes error -result {limits_corner_without_name.toml: [[corner]] block 2 has no name}
+
+test readers-4 {a bench block without a name fails and does not take the next block's} -body {
+    norma::block_names [case config_bench_without_name.toml] bench
+} -returnCodes error -result {config_bench_without_name.toml: [[bench]] block 2 has no name}
+
+test readers-5 {a name after other keys, and a table between blocks} -body {
+    norma::block_names [case config_bench_name_later.toml] bench
+} -result {admittance yneg_enable}
+
+test readers-6 {a kit named only inside a block is no kit of the file} -body {
+    norma::spec_kit [case limits_kit_in_block.toml]
+} -returnCodes error -match glob -result {*names no kit*}
+
+test readers-7 {a corner named twice fails} -body {
+    norma::spec_corners [case limits_corner_twice.toml]
+} -returnCodes error -match glob -result {*repeats the name 'tt'*}
+
+test readers-8 {a missing file fails} -body {
+    norma::spec_corners [case no_such_limits.toml]
+} -returnCodes error -match glob -result {can't read *no_such_limits.toml}
+
+cleanupTests
