@@ -28,9 +28,19 @@ proc eq::cabs2 {a} {
     expr {$ar * $ar + $ai * $ai}
 }
 
+# Finite decimal numbers only, since Tcl takes NaN and Inf as doubles
+proc eq::number {args} {
+    foreach {name value} $args {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            error "equations: $name is '$value', not a finite number"
+        }
+    }
+}
+
 proc eq::positive {args} {
     foreach {name value} $args {
-        if {![string is double -strict $value] || $value <= 0} {
+        number $name $value
+        if {$value <= 0} {
             error "equations: $name is '$value', not a positive number"
         }
     }
@@ -40,6 +50,7 @@ proc eq::positive {args} {
 # Returns {G_neg C_neg}.
 proc eq::yneg_plain {gm4 gds5 cds5 cs omega} {
     positive gm4 $gm4 omega $omega
+    number gds5 $gds5 cds5 $cds5 cs $cs
     set ys [list $gds5 [expr {$omega * ($cds5 + 2.0 * $cs)}]]
     set y [cmul [list [expr {-$gm4 / 2.0}] 0.0] [cdiv $ys [cadd [list $gm4 0.0] $ys]]]
     list [lindex $y 0] [expr {[lindex $y 1] / $omega}]
@@ -49,6 +60,7 @@ proc eq::yneg_plain {gm4 gds5 cds5 cs omega} {
 # From (19): 2|C_neg| w^2 C^2 - gm4^2 C + 2|C_neg| gm4^2 = 0.
 proc eq::degeneration_for {gm4 cneg omega} {
     positive gm4 $gm4 omega $omega
+    number cneg $cneg
     if {$cneg >= 0} {
         error "equations: C_neg is $cneg, it must be negative"
     }
@@ -63,6 +75,7 @@ proc eq::degeneration_for {gm4 cneg omega} {
 # (9): complete flicker leakage cancellation. Returns {G_neg C_neg}.
 proc eq::flicker_target {gm1 gds3 ctail alpha} {
     positive gm1 $gm1 alpha $alpha
+    number gds3 $gds3 ctail $ctail
     if {$alpha >= 1.0 / 3.0} {
         error "equations: alpha is $alpha, (9) needs it under 1/3"
     }
@@ -73,7 +86,11 @@ proc eq::flicker_target {gm1 gds3 ctail alpha} {
 # yneg is {G_neg C_neg}; {0 0} gives the mixer without the cell.
 proc eq::flicker_leakage {gm1 gds3 ctail alpha omega yneg} {
     positive gm1 $gm1 omega $omega
+    if {[llength $yneg] != 2} {
+        error "equations: Y_neg is '$yneg', not a pair {G_neg C_neg}"
+    }
     lassign $yneg gneg cneg
+    number gds3 $gds3 ctail $ctail alpha $alpha G_neg $gneg C_neg $cneg
     set y [list [expr {$gds3 + 2.0 * $gneg}] [expr {$omega * ($ctail + 2.0 * $cneg)}]]
     set vt1 [cmul {-1.0 0.0} [cdiv $y [cadd [list $gm1 0.0] $y]]]
     set total [cadd [cmul [list [expr {1.0 - 3.0 * $alpha}] 0.0] $vt1] [list [expr {-2.0 * $alpha}] 0.0]]
@@ -83,7 +100,7 @@ proc eq::flicker_leakage {gm1 gds3 ctail alpha omega yneg} {
 # res_xhigh_po body and heads at the typical corner, 27 C, from the kit's model
 # equations with sheet resistance rs (ohm/sq); w and l in um.
 proc eq::xhigh_po_resistance {w l {rs 2000.0}} {
-    positive w $w l $l
+    positive w $w l $l rs $rs
     set weff [expr {$w - 0.056 - 0.0672 * max(0.69 - $w, 0.0)}]
     expr {$rs * ($l - 0.0592) / $weff + 2.0 * 188.2 / ($weff + 1.41)}
 }

@@ -36,22 +36,24 @@ proc sizes::raw {name} {
     return $table($name)
 }
 
-# Whole unit count, at least minimum
+# Whole unit count, at least minimum. Counts and lengths are read as decimal
+# numbers, since Tcl takes 010 as octal 8 and 0x10 as 16.
 proc sizes::count {name {minimum 1}} {
     set value [raw $name]
-    if {![string is integer -strict $value] || $value < $minimum} {
+    if {![regexp {^[0-9]+$} $value] || [scan $value %d] < $minimum} {
         error "sizes: entry $name is '$value', not a whole number of at least $minimum"
     }
-    return [expr {int($value)}]
+    scan $value %d
 }
 
 # Length in um, within the range the kit and the layout support
 proc sizes::length {name {minimum 0.0} {maximum 1000.0}} {
     set value [raw $name]
-    if {![string is double -strict $value] || $value < $minimum || $value > $maximum} {
+    if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+            || [scan $value %g] < $minimum || [scan $value %g] > $maximum} {
         error "sizes: entry $name is '$value', not a length from $minimum to $maximum um"
     }
-    return [expr {double($value)}]
+    scan $value %g
 }
 
 proc sizes::even {name} {

@@ -79,4 +79,42 @@ test equations-13 {a garbled input fails} -body {
     eq::yneg_plain abc 0 0 1e-12 1e9
 } -returnCodes error -match glob -result {*gm4 is 'abc'*}
 
+test equations-14 {(9) takes alpha just under 1/3 and refuses it just past and at 1/3} -body {
+    list [catch {eq::flicker_target 10e-3 1e-3 100e-15 0.3333}] \
+        [catch {eq::flicker_target 10e-3 1e-3 100e-15 0.3334}] \
+        [catch {eq::flicker_target 10e-3 1e-3 100e-15 [expr {1.0 / 3.0}]}]
+} -result {0 1 1}
+
+test equations-15 {a C_neg target of exactly zero fails, and a tiny negative one is reached} -body {
+    list [catch {eq::degeneration_for 1e-3 0 1e9} message] $message \
+        [catch {eq::degeneration_for 1e-3 -1e-18 1e9}]
+} -result {1 {equations: C_neg is 0, it must be negative} 0}
+
+test equations-16 {a g_m4 of zero fails in (19) and in its inversion} -body {
+    list [catch {eq::yneg_plain 0 0 0 1e-12 1e9} first] $first \
+        [catch {eq::degeneration_for 0 -90e-15 1e9} second] $second
+} -result {1 {equations: gm4 is '0', not a positive number} 1 {equations: gm4 is '0', not a positive number}}
+
+# The reach limit of the inversion is g_m4 = 4 |C_neg| w, here 2.0358 mS
+test equations-17 {the inversion reaches C_neg just above its g_m4 limit and fails just under it} -body {
+    set omega [expr {2 * acos(-1) * 0.9e9}]
+    set limit [expr {4 * 90e-15 * $omega}]
+    list [catch {eq::degeneration_for [expr {$limit * 1.000001}] -90e-15 $omega}] \
+        [catch {eq::degeneration_for [expr {$limit * 0.999999}] -90e-15 $omega}]
+} -result {0 1}
+
+test equations-18 {a gm1 of zero fails in (9)} -body {
+    eq::flicker_target 0 1e-3 100e-15 0.2
+} -returnCodes error -result {equations: gm1 is '0', not a positive number}
+
+test equations-19 {NaN, Inf and a hexadecimal number are refused as inputs} -body {
+    list [catch {eq::yneg_plain NaN 0 0 1e-12 1e9} first] $first \
+        [catch {eq::flicker_target 10e-3 Inf 100e-15 0.2} second] $second \
+        [catch {eq::xhigh_po_resistance 0x10 13.5} third] $third
+} -result {1 {equations: gm4 is 'NaN', not a finite number} 1 {equations: gds3 is 'Inf', not a finite number} 1 {equations: w is '0x10', not a finite number}}
+
+test equations-20 {a Y_neg that is not a pair fails in (5)} -body {
+    eq::flicker_leakage 1e-3 1e-3 0 0.2 1e9 {0}
+} -returnCodes error -match glob -result {*not a pair*}
+
 cleanupTests

@@ -75,4 +75,37 @@ test netlist-7 {a sizes file that does not evaluate fails} -body {
     list $status [string match {*does not evaluate*} $output]
 } -result {1 1}
 
+# One value just past each limit of lib/sizes.tcl, and the entry it must name
+test netlist-8 {a value just past each count and length limit fails and names its entry} -body {
+    lmap {case entry} {
+        sizes_gate_0p149 leaf_pfet.l
+        sizes_gate_0p16 leaf_pfet.l
+        sizes_cc_zero yneg.cc_units
+        sizes_m4_zero yneg.m4_units
+        sizes_pfet_too_wide leaf_pfet.w
+        sizes_pfet_too_narrow leaf_pfet.w
+        sizes_mim_too_wide leaf_mim.w
+        sizes_rbias_too_long leaf_rbias.l
+        sizes_long_gate_too_short leaf_pfet_long.l
+    } {
+        lassign [write_with $case] status output
+        list $case $status [string match "*entry $entry is*" $output]
+    }
+} -result {{sizes_gate_0p149 1 1} {sizes_gate_0p16 1 1} {sizes_cc_zero 1 1} {sizes_m4_zero 1 1} {sizes_pfet_too_wide 1 1} {sizes_pfet_too_narrow 1 1} {sizes_mim_too_wide 1 1} {sizes_rbias_too_long 1 1} {sizes_long_gate_too_short 1 1}}
+
+test netlist-9 {values at each limit pass and reach the netlist} -body {
+    lassign [write_with sizes_at_limits] status output path
+    list $status [total_width $path M4a] [count_instances $path {XCca_*}]
+} -result {0 200.0 1}
+
+test netlist-10 {a count with a leading zero is read as a decimal number, not as octal} -body {
+    lassign [write_with sizes_m4_leading_zero] status output path
+    list $status [total_width $path M4a]
+} -result {0 40.0}
+
+test netlist-11 {a hexadecimal count fails} -body {
+    lassign [write_with sizes_cs_hex] status output
+    list $status [string match {*yneg.cs_units is '0x8'*} $output]
+} -result {1 1}
+
 cleanupTests

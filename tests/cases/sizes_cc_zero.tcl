@@ -1,0 +1,1 @@
+set size(yneg.cc_units) 0

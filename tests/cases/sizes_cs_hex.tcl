@@ -1,0 +1,1 @@
+set size(yneg.cs_units) 0x8

@@ -1,0 +1,1 @@
+set size(leaf_pfet.l) 0.16

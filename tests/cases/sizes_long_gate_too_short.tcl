@@ -1,0 +1,1 @@
+set size(leaf_pfet_long.l) 0.349

@@ -1,0 +1,1 @@
+set size(yneg.m4_units) 0

@@ -1,0 +1,1 @@
+set size(leaf_mim.w) 30.01

@@ -1,0 +1,1 @@
+set size(leaf_pfet.w) 100.01

@@ -1,0 +1,1 @@
+set size(leaf_rbias.l) 100.01
