@@ -7,11 +7,7 @@ if {[catch {
     source [file join $root layout leaf.tcl]
     source [file join $root layout tile.tcl]
 
-    set sizes_path [file join $root design sizes.tcl]
-    if {[info exists env(NORMA_SIZES)] && $env(NORMA_SIZES) ne ""} {
-        set sizes_path $env(NORMA_SIZES)
-    }
-    sizes::load $sizes_path
+    sizes::load [file join $root design sizes.tcl]
 
     set mag [file join $root build mag]
     set gds [file join $root build gds]
