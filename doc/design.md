@@ -70,17 +70,31 @@ The test `tests/handcalc.test` reads the table below and recomputes every result
 
 M5 carries the same 0.4 mA as 32 units of 4/0.5 um at 12.5 uA each, which the same operating points put at a Vsg of about 1.15 V and a saturation voltage of about 0.2 V at tt. The M4 gate sees Cc through its 12 units of C_gs4, about 35 fF, so the coupling keeps about 94% of the tail swing.
 
+## What the admittance bench measures
+
+The `admittance` bench holds both tail pins at 0.3 V, with `vg4` at 0.1 V and the M5 gates biased from one `leaf_pfet_long` diode carrying 12.5 uA, and probes the cell at 0.9 GHz twice. First it drives the tails in antiphase and prints G_neg and C_neg, then it drives them in phase and prints G_cm and C_cm. It also prints the M4 current of each side (`i4a_ma`, `i4b_ma`).
+
+The antiphase figures are not the element between the tails. They are the admittance that each tail sees under a balanced drive,
+
+Y_dm = Y_float + Y_cm/2,
+
+where Y_float is the element between the tails and Y_cm the admittance from one tail to the supplies with both tails moving together. Y_dm is the design quantity, because (6) puts 2Y_neg beside the core's own tail admittance and only the difference mode reaches the output. So Y_neg in (6), (9), (13) and (18) means Y_dm of the cell with its parasitics, and C_tail means the core's own tail capacitance. The in-phase figures (`g_cm_ms`, `c_cm_ff`) are the mean of the two tails' own admittances. They add to the capacitance that the tails' 2f_LO common-mode swing charges.
+
+Two tests hold the bench's arithmetic. A stub cell with unequal known elements on each side gives 1.15 mS and 65 fF for Y_dm and 0.3 mS and 30 fF for Y_cm, which are the hand-calculated values, so a figure that reads one pin only or drops a factor of 2 fails. On the schematic cell at tt, a second deck drives one tail at a time and builds the two-port matrix. (Y11 - Y12 - Y21 + Y22)/4 and (Y11 + Y12 + Y21 + Y22)/2 from that deck agree with the bench's Y_dm and Y_cm within 1% (`tests/admittance.test`).
+
 ## Schematic probe against the plain model
 
-The `admittance` bench drives the two tail pins differentially at 0.9 GHz with both tails held at 0.3 V, `vg4` at 0.1 V and the M5 gates biased from one `leaf_pfet_long` diode carrying 12.5 uA. It prints the admittance seen between the pins as G_neg and C_neg. The schematic run below, `tclsh norma.tcl bench admittance -schematic 1 -corners "tt ss ff sf fs"`, gave:
+The schematic run below, `signoff sim signoff/norma_mixer.toml admittance --schematic --corner C` for each corner, gave:
 
-| Corner | M4 current (mA) | G_neg (mS) | C_neg (fF) |
-| --- | --- | --- | --- |
-| tt | 0.384 | -1.207 | -26.4 |
-| ss | 0.382 | -1.288 | -20.1 |
-| ff | 0.387 | -1.075 | -30.1 |
-| sf | 0.380 | -1.206 | -26.1 |
-| fs | 0.388 | -1.200 | -26.0 |
+| Corner | M4 current (mA) | G_neg, Y_dm (mS) | C_neg, Y_dm (fF) | G_cm (mS) | C_cm (fF) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.384 | -1.207 | -26.4 | +0.160 | +102.2 |
+| ss | 0.382 | -1.288 | -20.1 | +0.163 | +106.6 |
+| ff | 0.387 | -1.075 | -30.1 | +0.159 | +97.2 |
+| sf | 0.380 | -1.206 | -26.1 | +0.170 | +110.3 |
+| fs | 0.388 | -1.200 | -26.0 | +0.151 | +93.7 |
+
+At tt the element between the tails, Y_float = Y_dm - Y_cm/2, is -1.287 mS and -77.6 fF. The cell's grounded parasitics give back 51 fF of it in Y_dm.
 
 Against the plain form at the chosen sizes (-1.65 mS, -84 fF) the schematic gives 27% less conductance and a third of the capacitance. This is the gap that the design review found (F2). The short pMOS has g_ds4 at about 13% of g_m4, and C_gs4, C_gd4 and the M4 drain junctions add positive capacitance at the tails, which the plain form leaves out. The second model form with those terms, and the sizing command that inverts it, are the next step. The admittance rows of the specification compare that second form with the extracted cell, so they stay on the pending list until it exists.
 
@@ -106,17 +120,19 @@ The first layout put the MiM plates over the pMOS rows, and its extracted tail-t
 | own gate | 1.0 | 1.0 |
 | opposite source | 0.6 | 0.1 |
 
-The run `signoff run signoff/norma_mixer.toml` gave, from the `admittance` deck on the extracted cell:
+The runs `signoff sim signoff/norma_mixer.toml admittance --corner C` on the extracted cell gave:
 
-| Corner | M4 current (mA) | G_neg (mS) | C_neg (fF) |
-| --- | --- | --- | --- |
-| tt | 0.381 | -1.146 | +7.4 |
-| ss | 0.378 | -1.223 | +12.6 |
-| ff | 0.384 | -1.021 | +4.2 |
-| sf | 0.377 | -1.145 | +7.8 |
-| fs | 0.385 | -1.139 | +7.5 |
+| Corner | M4 current (mA) | G_neg, Y_dm (mS) | C_neg, Y_dm (fF) | G_cm (mS) | C_cm (fF) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.381 | -1.146 | +7.4 | +0.372 | +190.3 |
+| ss | 0.378 | -1.223 | +12.6 | +0.379 | +192.8 |
+| ff | 0.384 | -1.021 | +4.2 | +0.366 | +187.1 |
+| sf | 0.377 | -1.145 | +7.8 | +0.388 | +196.6 |
+| fs | 0.385 | -1.139 | +7.5 | +0.357 | +183.4 |
 
-At tt the schematic gives -1.207 mS and -26.4 fF. The extracted conductance is 5% less, but the extracted capacitance is positive, so as drawn the cell adds to the tail capacitance instead of cancelling it. Setting each net's extracted resistors to 1 mOhm in turn, in a copy of the tt run, splits the loss:
+At tt the element between the tails is -1.332 mS and -87.8 fF, more negative than in the schematic. The layout's grounded parasitics nearly double Y_cm (190 fF against 102 fF), and half of that cancels the whole floating negative capacitance in Y_dm.
+
+At tt the schematic gives -1.207 mS and -26.4 fF for Y_dm. The extracted conductance is 5% less, but the extracted capacitance is positive, so as drawn the cell adds to the tail capacitance instead of cancelling it. Setting each net's extracted resistors to 1 mOhm in turn, in a copy of the tt run, splits the loss:
 
 | Resistors shorted | M4 current (mA) | G_neg (mS) | C_neg (fF) |
 | --- | --- | --- | --- |
