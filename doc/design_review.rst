@@ -81,3 +81,69 @@ A second review read the plan and the specification and raised two cases. Both h
    * - S2
      - Stability is run at one trim code, yet a code near one end can raise the negative conductance at a hot or cold vertex until the tails oscillate.
      - ``stability`` decays a differential kick for all eight trim codes at the vertices of all five corners, several points per ngspice process. Pending ``norma:bench:stability``.
+
+Cases of the review of the first cells
+--------------------------------------
+
+A review of the first landed cells copied the tree and changed one line of the product at a time. Each case below was repaired at its cause, and its test fails on the old code and passes on the repair. The last five rows are weaknesses that the repairs brought to light.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - #
+     - Case
+     - Repair
+     - Test
+   * - R1
+     - A test file that errors while loading counted as a pass. With a syntax error in ``lib/equations.tcl`` 23 of 36 tests ran and the runner exited 0.
+     - ``tests/all.tcl`` exits non-zero when ``runAllTests`` reports a file error or a failed test, counts each file that stopped while loading as a failure, and fails a run in which no test ran.
+     - ``runner-1`` to ``runner-5`` run the runner in a copy with a syntax error in ``lib/equations.tcl``, one in ``lib/sizes.tcl``, a failing test, and no matching file.
+   * - R2
+     - No test reached what ``bench`` and ``tile`` run, so a bench that forgot a failed corner, ran only the first corner or ignored an exit status, and a tile that skipped ``make``, all passed.
+     - None was needed in the commands. The tests now run them against stand-ins.
+     - ``commands-1`` to ``commands-9`` put logging stand-ins of ``signoff`` and ``make`` first on ``PATH``, fail one named corner or step, and check the exit, the named corner, one call per corner in order, and an empty corner list.
+   * - R3
+     - ``-temps NaN`` and ``-temps 0x10`` passed the range check, and ``-temps "{27"`` or ``-corners "{tt"`` ended in a Tcl stack.
+     - Temperatures must be finite decimal numbers, and bad list syntax is a plain error.
+     - ``dispatch-11`` to ``dispatch-14``. Every dispatch test also checks that the output holds no internal error.
+   * - R4
+     - The corner reader searched to the end of the limits file, so a ``[[corner]]`` block without a name took the next block's name.
+     - One reader of TOML blocks ends each block at the next table header, and fails on a block with no name, two names or an empty one, and on a repeated name. The bench list of the configuration uses the same reader.
+     - ``readers-3`` (limits case) and ``readers-4`` (configuration case).
+   * - R5
+     - The limits of ``lib/sizes.tcl`` and ``lib/equations.tcl`` had no case just past them. The gate length case used 0.13 um and the α case 0.34.
+     - Cases were added. No limit was changed.
+     - ``netlist-8`` (0.149 and 0.16 um against 0.15, counts of 0, widths and lengths just past their range), ``netlist-9`` (values at each limit pass), ``equations-14`` to ``equations-18`` (α of 0.3333, 0.3334 and 1/3, C_neg of 0, g_m4 and gm1 of 0, the reach limit of the inversion), ``dispatch-5`` and ``dispatch-6`` (125.01 and -40.01 C).
+   * - R6
+     - ``layout/build.tcl`` read its sizes from ``NORMA_SIZES``, which ``make`` does not track, so the layout could be built from other sizes than the netlist.
+     - The layout build reads ``design/sizes.tcl`` alone.
+     - ``layout-1`` builds the layout in a copy whose sizes file has 10 M4 units with ``NORMA_SIZES`` pointing at the 12-unit file, and counts 24 ``leaf_pfet`` instances.
+   * - R7
+     - The admittance and enable stubs gave both sides equal currents, so a figure that read the wrong side passed.
+     - Both stubs are unequal on every element. The admittance bench prints the M4 current of each side.
+     - ``admittance-1`` to ``admittance-3`` and ``enable-1`` check each figure against its side.
+   * - R8
+     - The admittance figures were called the admittance between the tails. They are Y_dm = Y_float + Y_cm/2, the admittance each tail sees under a balanced drive.
+     - The design document and the bench say so, and the bench also prints the common-mode admittance of one tail (``g_cm_ms``, ``c_cm_ff``).
+     - ``admittance-2`` and ``admittance-3`` against the hand-calculated stub values, and ``admittance-4`` and ``admittance-5`` against a two-port simulation of the schematic cell at tt.
+   * - R9
+     - A count of ``010`` in the sizes file was read as octal 8, and ``0x8`` as 8.
+     - Counts and lengths are read as decimal numbers, and a hexadecimal one fails.
+     - ``netlist-10`` and ``netlist-11``.
+   * - R10
+     - The equations took NaN and Inf as numbers and failed later with a bare Tcl message, and several inputs were not checked at all.
+     - Every input of the equations must be a finite decimal number.
+     - ``equations-19`` and ``equations-20``.
+   * - R11
+     - The temperature check compared ``0200`` with 125 as a string and let it pass.
+     - The range is checked on the scanned value.
+     - ``dispatch-13``.
+   * - R12
+     - The kit was read from any line of the limits file, including one inside a block.
+     - The kit is read from the lines before the first table.
+     - ``readers-6``.
+   * - R13
+     - The bench list took a bench's name only from the line right after ``[[bench]]``, so a bench with its name further down was silently missing.
+     - The shared block reader takes the name from anywhere in the block.
+     - ``readers-5``.
