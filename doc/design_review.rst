@@ -109,8 +109,8 @@ A review of the first landed cells copied the tree and changed one line of the p
      - ``dispatch-11`` to ``dispatch-14``. Every dispatch test also checks that the output holds no internal error.
    * - R4
      - The corner reader searched to the end of the limits file, so a ``[[corner]]`` block without a name took the next block's name.
-     - One reader of TOML blocks ends each block at the next table header, and fails on a block with no name, two names or an empty one, and on a repeated name. The bench list of the configuration uses the same reader.
-     - ``readers-3`` (limits case) and ``readers-4`` (configuration case).
+     - One reader of TOML blocks ends each block at the next table header, and fails on a block with no name, two names or an empty one, on a repeated name, and on a header with unpaired brackets. The bench list of the configuration uses the same reader.
+     - ``readers-3`` (limits case), ``readers-4`` (configuration case), ``readers-7`` and ``readers-9``.
    * - R5
      - The limits of ``lib/sizes.tcl`` and ``lib/equations.tcl`` had no case just past them. The gate length case used 0.13 um and the α case 0.34.
      - Cases were added. No limit was changed.

@@ -25,12 +25,15 @@ proc norma::read_file {path} {
 
 # Blocks of a TOML file as a list of {header body} pairs, the text before the
 # first header under the header "". Each body ends at the next table header.
-proc norma::toml_blocks {text} {
+proc norma::toml_blocks {path} {
     set blocks {}
     set header ""
     set body {}
-    foreach line [split $text \n] {
+    foreach line [split [read_file $path] \n] {
         if {[regexp {^\s*(\[\[?)\s*([A-Za-z0-9_.-]+)\s*(\]\]?)\s*(#.*)?$} $line -> open key close]} {
+            if {[string length $open] != [string length $close]} {
+                fail "[file tail $path]: garbled table header '[string trim $line]'"
+            }
             lappend blocks $header [join $body \n]
             set header $open$key$close
             set body {}
@@ -47,7 +50,7 @@ proc norma::toml_blocks {text} {
 proc norma::block_names {path kind} {
     set names {}
     set index 0
-    foreach {header body} [toml_blocks [read_file $path]] {
+    foreach {header body} [toml_blocks $path] {
         if {$header ne "\[\[$kind\]\]"} {
             continue
         }
@@ -79,7 +82,7 @@ proc norma::spec_kit {{path {}}} {
     if {$path eq ""} {
         set path [file join $root $limits_file]
     }
-    set preamble [lindex [toml_blocks [read_file $path]] 1]
+    set preamble [lindex [toml_blocks $path] 1]
     if {![regexp -line {^\s*kit\s*=\s*"([^"]+)"} $preamble -> kit]} {
         fail "[file tail $path] names no kit before its first table"
     }

@@ -39,4 +39,8 @@ test readers-8 {a missing file fails} -body {
     norma::spec_corners [case no_such_limits.toml]
 } -returnCodes error -match glob -result {can't read *no_such_limits.toml}
 
+test readers-9 {a table header with unpaired brackets fails, so its block is not dropped} -body {
+    norma::spec_corners [case limits_garbled_header.toml]
+} -returnCodes error -result {limits_garbled_header.toml: garbled table header '[[corner]'}
+
 cleanupTests
