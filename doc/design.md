@@ -149,17 +149,19 @@ The sizing command must therefore size against the extracted cell and not the sc
 
 ## Sign-off times
 
-These are the times of the run above on this machine, from the sign-off's own report. The 2-core figures come from the same run under `taskset -c 0,1`, as CI has 2 cores.
+These are the times of `bash .ci/run` on two fresh clones on this machine, from the sign-off's own report. The 2-core run was made under `taskset -c 0,1`, as CI may have 2 cores. Each admittance run now holds two AC analyses, one in antiphase and one in phase.
 
 | Stage | 8 cores (s) | 2 cores (s) |
 | --- | --- | --- |
-| DRC of norma_yneg, KLayout deck and Magic full rules | 6.9 | 8.9 |
-| LVS of norma_yneg | 1.7 | 2.0 |
-| extraction of norma_yneg with resistance | 6.0 | 7.7 |
-| spec rows, 5 admittance and 20 enable runs | 15.3 | 41.3 |
-| whole sign-off, wall | 16.3 | 42.3 |
+| DRC of norma_yneg, KLayout deck and Magic full rules | 8.6 | 6.3 |
+| LVS of norma_yneg | 2.9 | 2.3 |
+| extraction of norma_yneg with resistance | 8.4 | 9.1 |
+| spec rows, 5 admittance and 20 enable runs | 21.4 | 44.3 |
+| whole sign-off, wall | 23 | 45 |
+| our tests, `tclsh tests/all.tcl` | 4.2 | 5.3 |
+| whole `.ci/run`, wall | 29 | 51 |
 
-One AC probe of the extracted cell, `ngspice -b run.sp` in the tt run folder on one core, takes 2.1 to 3.2 s including the model load. `signoff sim signoff/norma_mixer.toml admittance --corner tt` on one core takes 8.8 s in all. The combined model library loads in well under the 4.5 to 6.7 s that the plan assumed, so the plan's CI budget is conservative so far. The whole of `.ci/run` on a fresh clone took 21 s on 8 cores.
+One admittance run of the extracted cell, `ngspice -b run.sp` in the tt run folder on one core, takes 3.2 s including the model load. Our tests include the tt model files one by one, as the sign-off's run decks do, so each deck of a test loads its models in about 0.2 s.
 
 ## Enable
 
