@@ -149,7 +149,7 @@ The sizing command must therefore size against the extracted cell and not the sc
 
 ## Sign-off times
 
-These are the times of `bash .ci/run` on two fresh clones on this machine, from the sign-off's own report. The 2-core run was made under `taskset -c 0,1`, as CI may have 2 cores. Each admittance run now holds two AC analyses, one in antiphase and one in phase.
+These are the times of `bash .ci/run` on two fresh clones on this machine, from the sign-off's own report. The 2-core run was made under `taskset -c 0,1`, as CI may have 2 cores. Each admittance run now holds two AC analyses, one in antiphase and one in phase. The row of our tests was timed apart, with `time tclsh tests/all.tcl` in the work tree (8 cores) and in the 2-core clone.
 
 | Stage | 8 cores (s) | 2 cores (s) |
 | --- | --- | --- |
