@@ -9,9 +9,10 @@ proc scratch_dir {name} {
     return $dir
 }
 
-# Runs norma.tcl and returns {exit-code output}
-proc norma_run {args} {
-    set status [catch {exec [info nameofexecutable] [file join $::root norma.tcl] {*}$args 2>@1} output options]
+# Runs a Tcl script in a child tclsh and returns {exit-code output}; a child
+# that could not be run gives -1
+proc tclsh_run {script args} {
+    set status [catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]
     set code 0
     if {$status} {
         set error [dict get $options -errorcode]
@@ -22,6 +23,11 @@ proc norma_run {args} {
         }
     }
     list $code $output
+}
+
+# Runs norma.tcl and returns {exit-code output}
+proc norma_run {args} {
+    tclsh_run [file join $::root norma.tcl] {*}$args
 }
 
 # The tt model files, included one by one as the sign-off's run decks do:

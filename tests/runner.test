@@ -12,11 +12,7 @@ proc run_copy {name file {change {}}} {
     if {$change ne ""} {
         apply [list {dir} $change] $dir
     }
-    set status [catch {exec [info nameofexecutable] [file join $dir tests all.tcl] $file 2>@1} output options]
-    set code 0
-    if {$status} {
-        set code [lindex [dict get $options -errorcode] 2]
-    }
+    lassign [tclsh_run [file join $dir tests all.tcl] $file] code output
     set line [lindex [regexp -all -inline -line {^tests: \d+ passed.*$} $output] end]
     list $code $line
 }
