@@ -9,9 +9,9 @@ SIZES = design/sizes.tcl lib/sizes.tcl
 all: netlist layout
 
 # The committed netlist/ must equal this build; signoff's rebuilt check compares them
-netlist: build/netlist/norma_yneg.spice
+netlist: build/netlist/norma_yneg.spice build/netlist/norma_core.spice
 
-build/netlist/norma_yneg.spice: $(SIZES) design/netlist.tcl
+build/netlist/norma_yneg.spice build/netlist/norma_core.spice &: $(SIZES) design/netlist.tcl
 	tclsh design/netlist.tcl build/netlist
 
 layout: build/gds/norma_yneg.gds

@@ -1,6 +1,8 @@
 # Device sizes of every cell, in um and unit counts
 
 # leaf units
+set size(leaf_nfet.w)       2.0
+set size(leaf_nfet.l)       0.15
 set size(leaf_pfet.w)       4.0
 set size(leaf_pfet.l)       0.15
 set size(leaf_pfet_long.w)  4.0
@@ -11,6 +13,8 @@ set size(leaf_mim.w)        8.0
 set size(leaf_mim.l)        8.0
 set size(leaf_rbias.w)      0.35
 set size(leaf_rbias.l)      13.5
+set size(leaf_rload.w)      1.41
+set size(leaf_rload.l)      5.75
 
 # negative-impedance cell, unit counts per side, dummies at each end of a row
 set size(yneg.m4_units)     12
@@ -21,3 +25,11 @@ set size(yneg.rg_segments)  1
 set size(yneg.m4_rows)      1
 set size(yneg.m5_rows)      2
 set size(yneg.dummies)      2
+
+# Gilbert core, unit counts per device, dummies at each end of a row
+set size(core.sw_units)     12
+set size(core.m3_units)     36
+set size(core.load_segments) 4
+set size(core.sw_rows)      1
+set size(core.m3_rows)      2
+set size(core.dummies)      2

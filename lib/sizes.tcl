@@ -66,12 +66,17 @@ proc sizes::even {name} {
 
 # Width and length limits of each leaf unit, in um: {wmin wmax lmin lmax}
 set sizes::leaf_limits {
+    leaf_nfet      {0.42 100 0.15 0.15}
     leaf_pfet      {0.42 100 0.15 0.15}
     leaf_pfet_long {0.42 100 0.35 20}
     leaf_nfet_long {0.42 100 0.35 20}
     leaf_mim       {1 30 1 30}
     leaf_rbias     {0.35 0.35 0.5 100}
+    leaf_rload     {0.35 5.73 0.5 100}
 }
+
+# The kit models res_high_po at these widths only, one subcircuit each
+set sizes::rload_widths {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
 
 # {w l} of one leaf unit
 proc sizes::leaf {name} {
@@ -80,7 +85,22 @@ proc sizes::leaf {name} {
         error "sizes: no leaf named $name"
     }
     lassign [dict get $leaf_limits $name] wmin wmax lmin lmax
-    list [length $name.w $wmin $wmax] [length $name.l $lmin $lmax]
+    set size [list [length $name.w $wmin $wmax] [length $name.l $lmin $lmax]]
+    if {$name eq "leaf_rload"} {
+        rload_model [lindex $size 0]
+    }
+    return $size
+}
+
+# Kit subcircuit of a res_high_po segment of the given width
+proc sizes::rload_model {width} {
+    variable rload_widths
+    foreach {kit suffix} $rload_widths {
+        if {abs($width - $kit) < 1e-6} {
+            return sky130_fd_pr__res_high_po_$suffix
+        }
+    }
+    error "sizes: leaf_rload.w is $width um; res_high_po comes in [join [dict keys $rload_widths] {, }] um"
 }
 
 # Unit counts of norma_yneg, as the netlist writer and the tiler both read them.
@@ -95,4 +115,16 @@ proc sizes::yneg {} {
         dummies [count yneg.dummies] \
         m4_rows [count yneg.m4_rows] \
         m5_rows [count yneg.m5_rows]
+}
+
+# Unit counts of norma_core. M3a/M3b are common-centroid over two rows, so
+# their count is even; the switch quad shares one centroid at any count.
+proc sizes::core {} {
+    dict create \
+        sw [count core.sw_units] \
+        m3 [even core.m3_units] \
+        loads [count core.load_segments] \
+        dummies [count core.dummies] \
+        sw_rows [count core.sw_rows] \
+        m3_rows [count core.m3_rows]
 }

@@ -108,4 +108,32 @@ test netlist-11 {a hexadecimal count fails} -body {
     list $status [string match {*yneg.cs_units is '0x8'*} $output]
 } -result {1 1}
 
+proc core_lines {path pattern} {
+    set fd [open [file join [file dirname $path] norma_core.spice]]
+    set lines [lsearch -all -inline -glob [split [read $fd] \n] $pattern]
+    close $fd
+    return $lines
+}
+
+test netlist-12 {the core at the committed sizes: widths, cross-connected drains, lo1a on M1a alone, the loads} -body {
+    lassign [write_with clean] status output path
+    set core [file join [file dirname $path] norma_core.spice]
+    list $status [lmap device {M1a M2a M1b M2b M3a M3b} {total_width $core $device}] \
+        [lsort -unique [lmap line [core_lines $path {XM[12][ab]_*}] {string cat [string range [lindex $line 0] 0 3] ":" [lindex $line 1]}]] \
+        [llength [core_lines $path {X* lo1a *}]] [llength [core_lines $path {XM1a_* ifp lo1a ta vss leaf_nfet}]] \
+        [llength [core_lines $path {XRl[ab]_* vdd if[pn] vss leaf_rload}]] [llength [core_lines $path {*res_high_po_1p41 l=5.75}]]
+} -result {0 {24.0 24.0 24.0 24.0 72.0 72.0} {XM1a:ifp XM1b:ifn XM2a:ifn XM2b:ifp} 12 12 8 1}
+
+test netlist-13 {a core size just past a limit or off the kit's resistor widths fails and names its entry} -body {
+    lmap {case entry} {
+        sizes_odd_m3 core.m3_units
+        sizes_rload_width_1p0 leaf_rload.w
+        sizes_rload_too_wide leaf_rload.w
+        sizes_nfet_gate_0p16 leaf_nfet.l
+    } {
+        lassign [write_with $case] status output
+        list $case $status [string match "*$entry is*" $output]
+    }
+} -result {{sizes_odd_m3 1 1} {sizes_rload_width_1p0 1 1} {sizes_rload_too_wide 1 1} {sizes_nfet_gate_0p16 1 1}}
+
 cleanupTests
