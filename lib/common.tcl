@@ -134,24 +134,37 @@ proc norma::check_corners {corners} {
     return $corners
 }
 
-# Finite decimal numbers only, so that NaN, Inf and 0x10 are refused. The
-# range is checked on the scanned value, since Tcl compares "0200" as a string.
-proc norma::check_temps {temps} {
-    if {![llength [user_list -temps $temps]]} {
-        fail "no temperature given"
+# Finite decimal numbers only, so that NaN, Inf and 0x10 are refused
+proc norma::decimal {value} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
+}
+
+# Numbers of an option within a range. The range is checked on the scanned
+# value, since Tcl compares "0200" as a string.
+proc norma::check_numbers {option noun values low high unit} {
+    if {![llength [user_list $option $values]]} {
+        fail "no $noun given"
     }
     set result {}
-    foreach temp $temps {
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $temp]} {
-            fail "temperature '$temp' is not a decimal number"
+    foreach value $values {
+        if {![decimal $value]} {
+            fail "$noun '$value' is not a decimal number"
         }
-        set value [scan $temp %g]
-        if {$value < -40 || $value > 125} {
-            fail "temperature '$temp' is outside -40 to 125 C"
+        set number [scan $value %g]
+        if {$number < $low || $number > $high} {
+            fail "$noun '$value' is outside $low to $high $unit"
         }
-        lappend result [format %g $value]
+        lappend result [format %g $number]
     }
     return $result
+}
+
+proc norma::check_temps {temps} {
+    check_numbers -temps temperature $temps -40 125 C
+}
+
+proc norma::check_vdds {vdds} {
+    check_numbers -vdd supply $vdds 1.6 2.0 V
 }
 
 # Options as -name value pairs against a dict of defaults

@@ -34,7 +34,7 @@ test dispatch-6 {a temperature just under -40 C fails} -body {
 } -result {1 1 0}
 
 test dispatch-7 {a command of the plan that is not built yet fails plainly} -body {
-    refusal {*'op' is not built yet*} op
+    refusal {*'mc' is not built yet*} mc
 } -result {1 1 0}
 
 test dispatch-8 {an unknown option of a command fails} -body {

@@ -1,0 +1,308 @@
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+source [file join $::root lib sizes.tcl]
+
+sizes::load [file join $::root design sizes.tcl]
+set counts [sizes::core]
+set frequency 0.9e9
+
+# The row of op at tt, 27 C and 1.8 V with the LO at its crossing, run once a
+# test run
+proc crossing {} {
+    if {[info exists ::crossing]} {
+        return $::crossing
+    }
+    set ::scratch [scratch_dir op_crosscheck]
+    set csv [file join $::scratch op.csv]
+    lassign [norma_run op -corners tt -temps 27 -csv $csv] code output
+    if {$code} {
+        error "op failed: [string range $output end-2000 end]"
+    }
+    set fd [open $csv]
+    set lines [split [string trim [read $fd]] \n]
+    close $fd
+    set header [split [lindex $lines 0] ,]
+    foreach line [lrange $lines 1 end] {
+        set row [concat {*}[lmap name $header value [split $line ,] {list $name $value}]]
+        if {[dict get $row lo] eq "cross"} {
+            set ::crossing $row
+            return $row
+        }
+    }
+    error "op wrote no row at the LO crossing"
+}
+
+# Runs a deck of our own with the tt models and the leaf cells of the core
+# netlist, and returns its printed figures as a dict. ngspice runs in the
+# scratch folder, since a model warning leaves bsim4v5.out in its working folder.
+proc spice {name body} {
+    set path [file join $::scratch $name.sp]
+    set fd [open $path w]
+    puts $fd "* $name\n[tt_models].include [file join $::root netlist norma_core.spice]\n$body\n.end"
+    close $fd
+    set here [pwd]
+    cd $::scratch
+    set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b $path 2>@1} output]
+    cd $here
+    if {$status || [regexp -nocase -line {^.*error.*$} $output line]} {
+        error "ngspice failed on $name: [string range $output end-2000 end]"
+    }
+    set figures {}
+    foreach {-> figure value} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $output] {
+        dict set figures $figure $value
+    }
+    return $figures
+}
+
+# Empty when value lies within tolerance of second, else both numbers
+proc agree {name value second tolerance} {
+    if {abs($value - $second) <= $tolerance * abs($second)} {
+        return {}
+    }
+    format "%s %.4g against %.4g (%+.1f %%)" $name $value $second [expr {100.0 * ($value / $second - 1)}]
+}
+
+# M3 gm
+
+# The .op gm belongs to the device's internal nodes. The kit's 34 ohm source
+# and drain resistances (rsh * nrs) take about 2 % off gm at the terminals,
+# so the tolerance is 3 %.
+test op_crosscheck-1 {M3 gm from .op agrees with a finite difference of a gate sweep} -body {
+    set row [crossing]
+    set step 1e-3
+    set figures [spice gm [format {Vd d 0 %s
+Vg g gstep %s
+Vstep gstep 0 0
+Xm3 d g 0 0 leaf_nfet
+.control
+set num_threads=1
+dc vstep %g %g %g
+let gm_ms = %d * (i(vd)[0] - i(vd)[2]) / (2 * %g) * 1e3
+print gm_ms
+.endc} [dict get $row v_tail_v] [dict get $row v_g3_v] -$step $step $step [dict get $::counts m3] $step]]
+    agree m3_gm_ms [dict get $row m3_gm_ms] [dict get $figures gm_ms] 0.03
+} -result {}
+
+# Tail capacitance
+
+# One M3 unit and one switch unit at the crossing's voltages. A terminal's own
+# capacitance is its intrinsic term, its gate overlap (cgdo or cgso, fringe
+# included) and its junction (capbd or capbs). Note that ngspice's cgd and cgs
+# hold the intrinsic part alone. The .ac columns drive the M3 drain and the switch
+# source, every other pin held at AC ground.
+proc unit_capacitances {} {
+    if {[info exists ::unit]} {
+        return $::unit
+    }
+    set row [crossing]
+    set omega [expr {2 * acos(-1) * $::frequency}]
+    set ::unit [spice capacitance [format {Vd3 d3 0 dc %1$s ac 1
+Vg3 g3 0 %2$s
+Xm3 d3 g3 0 0 leaf_nfet
+Vdsw dsw 0 %3$s
+Vgsw gsw 0 %4$s
+Vssw ssw 0 dc %1$s ac 1
+Xsw dsw gsw ssw 0 leaf_nfet
+.control
+set num_threads=1
+op
+let m3_op_ff = (%5$s[cdd] + %5$s[capbd] + %5$s[cgdo]) * 1e15
+let sw_op_ff = (%6$s[css] + %6$s[capbs] + %6$s[cgso]) * 1e15
+print m3_op_ff sw_op_ff
+ac lin 1 %7$g %7$g
+let m3_ac_ff = imag(-i(vd3)) / %8$g * 1e15
+let sw_ac_ff = imag(-i(vssw)) / %8$g * 1e15
+print m3_ac_ff sw_ac_ff
+.endc} [dict get $row v_tail_v] [dict get $row v_g3_v] [dict get $row v_if_v] \
+        [dict get $row v_lo_cm_v] @m.xm3.x0.msky130_fd_pr__nfet_01v8 @m.xsw.x0.msky130_fd_pr__nfet_01v8 \
+        $::frequency $omega]]
+}
+
+# At the crossing the balanced drive leaves no net signal on the IF nodes, so
+# a tail sees M3's drain and the sources of both switches of its side.
+test op_crosscheck-2 {tail capacitance at the crossing is M3's drain and both switch sources from .op} -body {
+    set unit [unit_capacitances]
+    set sum [expr {[dict get $::counts m3] * [dict get $unit m3_op_ff]
+        + 2 * [dict get $::counts sw] * [dict get $unit sw_op_ff]}]
+    agree c_tail_ff [dict get [crossing] c_tail_ff] $sum 0.1
+} -result {}
+
+# The switch's source admittance also passes through its 34 ohm source
+# resistance into gm + gmbs, which takes about 4 % off the susceptance that
+# .op's capacitances give.
+test op_crosscheck-3 {M3 drain and switch source capacitances agree with single-unit .ac} -body {
+    set row [crossing]
+    set unit [unit_capacitances]
+    concat \
+        [agree m3_cd_ff [dict get $row m3_cd_ff] [expr {[dict get $::counts m3] * [dict get $unit m3_ac_ff]}] 0.1] \
+        [agree m1_cs_ff [dict get $row m1_cs_ff] [expr {[dict get $::counts sw] * [dict get $unit sw_ac_ff]}] 0.1]
+} -result {}
+
+# M3 Taylor terms
+
+proc dot {first second} {
+    set sum 0.0
+    foreach a $first b $second {
+        set sum [expr {$sum + $a * $b}]
+    }
+    return $sum
+}
+
+# Gaussian elimination. The normal equations are symmetric and positive
+# definite, so no pivoting is needed.
+proc solve {matrix vector} {
+    set size [llength $vector]
+    for {set k 0} {$k < $size} {incr k} {
+        for {set r [expr {$k + 1}]} {$r < $size} {incr r} {
+            set factor [expr {[lindex $matrix $r $k] / [lindex $matrix $k $k]}]
+            for {set c $k} {$c < $size} {incr c} {
+                lset matrix $r $c [expr {[lindex $matrix $r $c] - $factor * [lindex $matrix $k $c]}]
+            }
+            lset vector $r [expr {[lindex $vector $r] - $factor * [lindex $vector $k]}]
+        }
+    }
+    for {set r [expr {$size - 1}]} {$r >= 0} {incr r -1} {
+        set rest [dot [lrange [lindex $matrix $r] [expr {$r + 1}] end] [lrange $vector [expr {$r + 1}] end]]
+        lset vector $r [expr {([lindex $vector $r] - $rest) / [lindex $matrix $r $r]}]
+    }
+    return $vector
+}
+
+# A 9 x 9 grid of +/- 40 mV in vgs and vds, fitted with every term up to the
+# fourth order so that the fourth-order ones do not leak into k20 and k11. The
+# offsets are divided by span to keep the normal equations well conditioned.
+test op_crosscheck-4 {M3 Taylor terms agree with a polynomial fit of a DC grid} -body {
+    set row [crossing]
+    set span 0.04
+    set vg [dict get $row v_g3_v]
+    set vd [dict get $row v_tail_v]
+    set grid [file join $::scratch grid.txt]
+    spice grid [format {Vd d dstep %1$s
+Vdstep dstep 0 0
+Vg g gstep %2$s
+Vgstep gstep 0 0
+Xm3 d g 0 0 leaf_nfet
+.control
+set num_threads=1
+set wr_singlescale
+dc vgstep %3$g %4$g 0.01 vdstep %3$g %4$g 0.01
+wrdata %5$s v(g) v(d) i(vd)
+.endc} $vd $vg -$span $span $grid]
+
+    set points {}
+    set currents {}
+    set fd [open $grid]
+    foreach line [split [read $fd] \n] {
+        if {[llength $line] == 4} {
+            lassign $line -> gate drain current
+            lappend points [list [expr {($gate - $vg) / $span}] [expr {($drain - $vd) / $span}]]
+            lappend currents [expr {-$current}]
+        }
+    }
+    close $fd
+    if {[llength $points] != 81} {
+        error "the grid has [llength $points] points, not 81"
+    }
+
+    set terms [concat {*}[lmap order {0 1 2 3 4} {lmap j [lrange {0 1 2 3 4} 0 $order] {list [expr {$order - $j}] $j}}]]
+    set columns [lmap term $terms {
+        lassign $term i j
+        lmap point $points {expr {[lindex $point 0] ** $i * [lindex $point 1] ** $j}}
+    }]
+    set matrix [lmap first $columns {lmap second $columns {dot $first $second}}]
+    set vector [lmap column $columns {dot $column $currents}]
+    foreach term $terms coefficient [solve $matrix $vector] {
+        lassign $term i j
+        set fit(k$i$j) [expr {[dict get $::counts m3] * $coefficient / $span ** ($i + $j)}]
+    }
+    concat {*}[lmap name {k20 k11 k30} {agree m3_$name [dict get $row m3_$name] $fit($name) 0.1}]
+} -result {}
+
+# Tail conductance
+
+# At the crossing a tail sees g_ds3 and, at each switch source, gm + gmbs + gds
+test op_crosscheck-5 {tail conductance at the crossing is M3's gds and both switches' source conductances} -body {
+    set row [crossing]
+    dict with row {}
+    agree g_tail_ms $g_tail_ms [expr {$m3_gds_ms + $m1_gm_ms + $m1_gmb_ms + $m1_gds_ms + $m2_gm_ms + $m2_gmb_ms + $m2_gds_ms}] 0.05
+} -result {}
+
+# Yneg cell in place
+
+# The admittance bench holds the tails at 0.3 V with the same 12.5 uA
+# reference at 27 C; op's tail sits a few mV off it
+test op_crosscheck-6 {the Yneg cell's Y_dm and Y_cm in place agree with the admittance bench on the schematic} -body {
+    set row [crossing]
+    set probe [run_deck benches/admittance.sp netlist/norma_yneg.spice]
+    concat {*}[lmap name {g_neg_ms c_neg_ff g_cm_ms c_cm_ff} {agree $name [dict get $row $name] [dict get $probe $name] 0.03}]
+} -result {}
+
+# Hand calculation of the core
+
+# The density table of the design document against one leaf_nfet unit at tt
+test op_crosscheck-7 {the design document's leaf_nfet density table is what the unit gives at tt} -body {
+    set figures [run_deck benches/leaf_nfet_density.sp netlist/norma_core.spice]
+    set fd [open [file join $::root doc design.md]]
+    set text [read $fd]
+    close $fd
+    set misses {}
+    set rows 0
+    foreach {-> vgs density gm_id vdsat} [regexp -all -inline -line {^\| (0\.[89][05]) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \|$} $text] {
+        set tag [string map {. p} $vgs]
+        lappend misses {*}[agree density_$vgs $density [dict get $figures id_ua_um_$tag] 0.03] \
+            {*}[agree gm_id_$vgs $gm_id [dict get $figures gm_id_$tag] 0.03] \
+            {*}[agree vdsat_$vgs $vdsat [dict get $figures vdsat_$tag] 0.1]
+        incr rows
+    }
+    list $rows $misses
+} -result {4 {}}
+
+# M4 unit
+
+# One leaf_pfet at the M4 bias that op reports: gate at V_G4 (Rg carries no
+# current), source at the Yneg source node, drain at the tail, well at vdd.
+# g_m4 and g_ds4 from finite differences, C_gs4 and C_gd4 from the gate
+# current when the source or the drain is driven.
+test op_crosscheck-8 {the M4 unit figures agree with finite differences and single-unit .ac} -body {
+    set row [crossing]
+    set omega [expr {2 * acos(-1) * $::frequency}]
+    set step 1e-3
+    set figures [spice m4 [format {.include %1$s
+Vd d dstep %2$s
+Vdstep dstep 0 0
+Vg g gstep 0.1
+Vgstep gstep 0 0
+Vs s 0 dc %3$s ac 0
+Vb b 0 1.8
+Xm4 d g s b leaf_pfet
+.control
+set num_threads=1
+op
+let id_ma = i(vd) * 1e3
+print id_ma
+dc vgstep %4$g %5$g %5$g
+let gm_ms = (i(vd)[0] - i(vd)[2]) / (2 * %5$g) * 1e3
+print gm_ms
+dc vdstep %4$g %5$g %5$g
+let gds_ms = (i(vd)[0] - i(vd)[2]) / (2 * %5$g) * 1e3
+print gds_ms
+alter vs ac = 1
+ac lin 1 %6$g %6$g
+let cgs_ff = imag(i(vg)) / %7$g * 1e15
+print cgs_ff
+alter vs ac = 0
+alter vd ac = 1
+ac lin 1 %6$g %6$g
+let cgd_ff = imag(i(vg)) / %7$g * 1e15
+print cgd_ff
+.endc} [file join $::root netlist norma_yneg.spice] [dict get $row v_tail_v] [dict get $row v_sa_v] \
+        -$step $step $::frequency $omega]]
+    concat [agree m4_id_ma [dict get $row m4_id_ma] [dict get $figures id_ma] 0.01] \
+        [agree m4_gm_ms [dict get $row m4_gm_ms] [dict get $figures gm_ms] 0.05] \
+        [agree m4_gds_ms [dict get $row m4_gds_ms] [dict get $figures gds_ms] 0.05] \
+        [agree m4_cgs_ff [dict get $row m4_cgs_ff] [dict get $figures cgs_ff] 0.1] \
+        [agree m4_cgd_ff [dict get $row m4_cgd_ff] [dict get $figures cgd_ff] 0.3]
+} -result {}
+
+cleanupTests
