@@ -20,7 +20,10 @@ The project needs ngspice, Magic, netgen, KLayout, Tcl 8.6 and the sky130A kit u
 
 | Command | Work |
 | --- | --- |
+| `tclsh norma.tcl op -corners "tt ss" -temps "-40 27 125" -vdd "1.6 1.8"` | operating point of the core and the Yneg cell at each corner, temperature, supply and LO state, one ngspice process a corner (`NORMA_JOBS` side by side, default the core count); prints a table a corner, the worst headroom figures and writes `build/op/op.csv` (`-csv FILE` elsewhere, with the run folders beside it) |
 | `tclsh norma.tcl tile yneg` | builds the layouts, then runs DRC, LVS and extraction |
 | `tclsh norma.tcl bench admittance -corners "tt ss"` | runs one bench through `signoff sim` at the given corners (`-schematic 1` for the schematic) |
 
-The commands `op`, `yneg`, `mc` and `views` are not built yet.
+The commands `yneg`, `mc` and `views` are not built yet.
+
+`tclsh benches/op_benchmark.tcl` times `op` over the five corners and three temperatures against one ngspice process a condition that loads `.lib sky130.lib.spice`.

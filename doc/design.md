@@ -147,6 +147,134 @@ About 8.6 fF is wire and contact resistance and about 25 fF is capacitance that 
 
 The sizing command must therefore size against the extracted cell and not the schematic. A multi-finger M4 unit with two contact columns would cut the unit resistance, and a larger Cs or g_m4 would make the parasitics a smaller share of C_neg. Both change the unit that `op` characterises, so they are left to the sizing step.
 
+## The Gilbert core
+
+The core is the switch quad M1a/M2a on `ta` and M1b/M2b on `tb`, with cross-connected drains, the pseudo-differential transconductors M3a/M3b with grounded sources, and a `res_high_po` load from each IF output to `vdd`. M1a's gate has its own pin `lo1a`, so that the leak bench can put a tone in series with one switch gate. Every device is a repeated leaf unit, typed from `design/sizes.tcl` into `netlist/norma_core.spice`. The core is not drawn yet.
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| `ifp`, `ifn` | output | IF outputs |
+| `rfp`, `rfn` | input | M3a and M3b gates |
+| `lop`, `lon` | input | LO, switch gates except M1a |
+| `lo1a` | input | M1a gate |
+| `ta`, `tb` | inout | tail nodes, to the Yneg cell |
+| `vdd`, `vss` | supply | 1.6 to 2.0 V |
+
+| Device | Leaf | Unit | Units |
+| --- | --- | --- | --- |
+| M1a, M2a, M1b, M2b | `leaf_nfet` | nfet_01v8, W = 2 um, L = 0.15 um | 12 each |
+| M3a, M3b | `leaf_nfet` | nfet_01v8, W = 2 um, L = 0.15 um | 36 each, two rows |
+| RLa, RLb | `leaf_rload` | res_high_po_1p41, l = 5.75 um | 4 in parallel each |
+
+### Hand calculation
+
+The architecture gives the M3 pair 3.4 mA at tt, 27 C, 1.8 V with the Yneg share included, so each M3 carries 1.7 mA. The Yneg cell takes 0.4 mA a side at its first sizes, which leaves 1.3 mA for the two switches of a side, 0.65 mA each at the LO crossing. The tails sit near 0.3 V so that M5 keeps its headroom at the cold slow corner.
+
+The deck `benches/leaf_nfet_density.sp`, one `leaf_nfet` unit (L = 0.15 um, W = 2 um) at Vds = 0.3 V with the tt models at 27 C, gives these current densities. `tests/op_crosscheck.test` runs it and compares the table.
+
+| Vgs (V) | Id/W (uA/um) | gm/Id (1/V) | Vdsat (V) |
+| --- | --- | --- | --- |
+| 0.80 | 9.9 | 13.5 | 0.09 |
+| 0.85 | 18 | 10.9 | 0.11 |
+| 0.90 | 29 | 8.7 | 0.14 |
+| 0.95 | 43 | 7.0 | 0.16 |
+
+M3 is placed at about 24 uA/um, near Vgs = 0.88 V, where Vdsat is about 0.125 V and leaves 0.175 V of margin at a 0.3 V tail. A lower density would need a wider M3 and more tail capacitance. A higher one would eat the tail headroom. 1.7 mA at 24 uA/um is 71 um, which rounds to 36 units of 2 um, an even count for the common-centroid rows. gm/Id of about 9.8 gives g_m3 of about 16.7 mS. The same deck gives g_ds/g_m of 0.085 at 0.85 V and 0.098 at 0.9 V, so g_ds3 is about 1.5 mS.
+
+Each switch carries 0.65 mA at the crossing. At 12 units (24 um) that is 27 uA/um, where Vdsat is about 0.12 V, so a pair steers fully once the differential LO passes about 0.2 V. The LO is 0.3 V peak on each pin, 0.6 V peak differential, so the pair is in transition for asin(0.2/0.6)·2/π, about 0.22 of the time. This matches the rise and fall fraction α = 0.2 of the first sizes. With the body effect at a 0.3 V source, the switch needs a Vgs near 0.9 V, so the LO common mode is about 1.2 V.
+
+Each IF node takes one switch from each side, 1.3 mA at the crossing. A load of 400 ohm drops 0.52 V and puts the IF outputs near 1.28 V, which leaves the switches about 1 V of Vds. The load is four `res_high_po_1p41` segments of l = 5.75 um in parallel. From the kit's model a segment is about 279 ohm of heads plus 230 ohm per um of body at tt, 1.6 kOhm, so four make 400 ohm. The first estimate of the conversion gain is (2/π)·g_m3·R_L = 0.637 · 16.7 mS · 400 ohm = 4.25, or 12.6 dB, before the switch and tail losses.
+
+The M3 gate bias comes from the constant-gm current of the bias block, whose resistor is the same `res_high_po` as the load. g_m3 then follows 1/R, so g_m3·R_L and the gain stay nearly constant over corners and temperature.
+
+### Bias stand-ins of `op`
+
+Until `norma_bias` exists, the `op` deck takes the bias from the stand-ins in `benches/op_standins.sp`. None of them is part of a signed-off block.
+
+| Stand-in | Gives | How |
+| --- | --- | --- |
+| beta multiplier | constant-gm current | four `leaf_nfet_long` units against one, one `leaf_rload` segment, an ideal mirror |
+| M3 gate | `rfp`, `rfn` bias | a diode-connected `leaf_nfet` carrying 0.87 times the beta current |
+| LO common mode | `lop`, `lon` bias | a diode-connected `leaf_nfet` with its source at 0.3 V, carrying the current of one switch unit at the crossing |
+| Yneg reference | `vbp` | 12.5 uA · T/300.15 K into one `leaf_pfet_long` diode |
+| V_G4 | `vg4` | 0.1 V |
+
+The architecture biases the M3 replica with its drain at the tail target. A behavioural servo of high gain that held a replica drain there left ngspice with operating points that were not converged (in one run the replica's internal drain current was 80 uA against 47 uA at its terminal), so the stand-in uses a diode-connected replica instead and carries the difference that channel-length modulation makes in its ratio, 0.87, set to give 1.7 mA a side at tt, 27 C, 1.8 V. The LO common-mode replica takes the current of a second M3 replica whose drain is held at 0.3 V, less the Yneg share, over the switch units. The tails therefore stay near 0.3 V by construction of the stand-ins, and the headroom figures below say more about M3, M4 and M5 than about the tail itself. The M3 gates and the LO pins see the stand-ins through ideal voltage copies, so they are at AC ground.
+
+### Operating point
+
+`tclsh norma.tcl op` (five corners, -40, 27 and 125 C, 1.8 V) gave at tt:
+
+| Figure | -40 C | 27 C | 125 C |
+| --- | --- | --- | --- |
+| M3 current, one side (mA) | 1.226 | 1.706 | 2.322 |
+| switch current at the crossing (mA) | 0.466 | 0.661 | 0.901 |
+| Yneg current, one side (mA) | 0.293 | 0.384 | 0.520 |
+| core and Yneg supply at the crossing (mA) | 2.45 | 3.41 | 4.64 |
+| M3 gate, stand-in (V) | 0.873 | 0.877 | 0.891 |
+| LO common mode, stand-in (V) | 1.189 | 1.197 | 1.212 |
+| tail at the crossing and at the peak (V) | 0.309, 0.484 | 0.302, 0.454 | 0.292, 0.408 |
+| IF output at the crossing (V) | 1.436 | 1.271 | 1.040 |
+| g_m3 (mS) | 15.54 | 16.52 | 16.56 |
+| g_ds3 (mS) | 1.27 | 1.50 | 2.03 |
+| g_m1 at the crossing (mS) | 6.03 | 6.38 | 6.41 |
+| C_tail, differential mode, crossing and peak (fF) | 113.5, 184.9 | 115.7, 194.3 | 119.7, 211.7 |
+| Yneg Y_dm in place at the crossing (mS, fF) | -1.200, -24.4 | -1.207, -26.4 | -1.195, -27.3 |
+| M4 unit: g_m4, g_ds4, g_mb4 (mS) | 0.283, 0.036, 0.022 | 0.286, 0.037, 0.025 | 0.286, 0.038, 0.031 |
+| M4 unit: C_gs4, C_gd4 (fF) | 2.93, 0.03 | 2.94, 0.03 | 3.00, 0.03 |
+| M5 unit: g_ds5 (uS), C_ds5 (fF) | 1.09, 1.99 | 1.24, 1.99 | 1.48, 1.97 |
+| M3 Vds - Vdsat, least (V) | 0.220 | 0.176 | 0.110 |
+| M4 Vsd - Vdsat, least (V) | 0.552 | 0.458 | 0.331 |
+| M5 Vsd - Vdsat, least (V) | 0.453 | 0.489 | 0.535 |
+
+The hand calculation holds at 27 C. g_m3 is 16.5 mS against 16.7 mS, the switch current 0.66 mA against 0.65 mA, the LO common mode 1.20 V against about 1.2 V and the IF output 1.27 V against 1.28 V. The load is 401 ohm, from the IF drop over the load current. The constant-gm bias holds g_m3 within 7% from -40 to 125 C while the M3 current nearly doubles. Over the grid g_m3·R_L stays between 5.9 and 7.2 (fs, -40 C and ff, 125 C), a spread of 1.6 dB before the switches and the Yneg cell are counted. C_gd4 is small because the intrinsic gate-drain term of the short pMOS in saturation is negative and nearly cancels the overlap.
+
+At the LO peak the on switch carries the whole side current and its Vgs rises, so the tail rises by 0.12 to 0.18 V. That is where M4 has the least Vsd. ngspice's `cgs`, `cgd`, `cdd` and `css` are the intrinsic charge terms alone, so `op` adds the overlap (`cgso`, `cgdo`) and the junction (`capbs`, `capbd`) to each terminal capacitance. At the crossing the tail capacitance from `.ac` is then M3's drain and both switch sources from `.op` within 2.1% (`tests/op_crosscheck.test`).
+
+Over the grid of the same run the worst figures were:
+
+| Figure | Worst | Where |
+| --- | --- | --- |
+| tail at the crossing, lowest | 0.282 V | ff, 125 C |
+| tail at the crossing, highest | 0.310 V | sf, -40 C |
+| tail at the peak, highest | 0.488 V | ss, -40 C |
+| M3 Vds - Vdsat | 0.089 V | ff, 125 C, crossing |
+| M1 Vds - Vdsat | 0.172 V | ff, 125 C, peak |
+| M4 Vsd - Vdsat | 0.260 V | fs, 125 C, peak |
+| M5 Vsd - Vdsat | 0.386 V | sf, -40 C, peak |
+
+The largest supply current of the core and the Yneg cell on that grid is at ff, 125 C, 6.03 mA at the crossing and 6.48 mA at the peak, against the 6.8 mA that the architecture budgets for the M3 pair at 2.0 V.
+
+### Headroom at the two vertices
+
+The plan holds only if the headroom figures are true at ss, -40 C, 1.6 V and at ff, 125 C, 2.0 V. The runs `tclsh norma.tcl op -corners ss -temps -40 -vdd 1.6` and `tclsh norma.tcl op -corners ff -temps 125 -vdd 2.0` gave:
+
+| Figure | ss, -40 C, 1.6 V | ff, 125 C, 2.0 V |
+| --- | --- | --- |
+| M3 current, one side (mA) | 1.036 | 3.045 |
+| Yneg current, one side (mA) | 0.284 | 0.532 |
+| core and Yneg supply, crossing and peak (mA) | 2.07, 2.40 | 6.09, 6.56 |
+| tail at the crossing and at the peak (V) | 0.300, 0.478 | 0.293, 0.393 |
+| M3 Vds - Vdsat, least (V) | 0.212 | 0.100 |
+| M1 Vds - Vdsat, least (V) | 0.599 | 0.349 |
+| M4 Vsd - Vdsat, least (V) | 0.594 | 0.280 |
+| M5 Vsd and Vdsat at the peak (V) | 0.375, 0.160 | 1.063, 0.259 |
+| M5 Vsd - Vdsat, least (V) | 0.215 | 0.804 |
+
+Every device is saturated at both vertices and both LO states, so `op` reports that the headroom holds and no vertex goes on the pending list. M5 is the tight one at the cold slow vertex, with 0.21 V to spare, close to the 0.3 V that the architecture estimated for a 0.1 V gate bias of M4. The M3 pair at ff, 125 C, 2.0 V draws 6.09 mA at the crossing, inside the 6.8 mA budget, and the core with the Yneg cell 6.56 mA at the peak.
+
+### Speed of `op`
+
+`op` runs one ngspice process a corner and steps the temperatures and LO states inside it. Each corner's models are included file by file, as the sign-off's run decks do. `tclsh benches/op_benchmark.tcl` runs `op` over the five corners and three temperatures, then the same figures with one ngspice process a corner, temperature and LO state (30 processes), each loading `.lib sky130.lib.spice CORNER`, and then the same 30 processes with the models included file by file. All three use the same 8 workers. On this machine (8 cores) it printed:
+
+| Run | Wall time (s) | Ratio |
+| --- | --- | --- |
+| `op`, one process a corner | 0.8 | 1 |
+| one process a condition, `.lib` | 22.2 | 26.5 |
+| one process a condition, models included | 2.2 | 2.7 |
+
+The figures at tt agree exactly between the runs, and those of the included models at every corner. The ratio of 26.5 meets the aim of 20, but most of it is the `.lib` load, because ngspice reads the include files of every section of `sky130.lib.spice` for one `.lib` line (an strace of a small deck showed each model file opened 19 times). With the same model load, one process a corner is 2.7 times faster than one a condition. An earlier run of the benchmark, made while our tests ran beside it, gave a ratio of 17.4, so the figure depends on a quiet machine. A corner's deck alone takes 0.7 to 0.95 s, of which 0.2 s is the model load. Most of the rest is circuit setup. Taking the two load resistors out of the ss deck saved 0.23 s and taking the two gate resistors of the Yneg cell out saved 0.17 s, because each instance of the kit's resistor subcircuits builds models of its own.
+
 ## Sign-off times
 
 These are the times of `bash .ci/run` on two fresh clones on this machine, from the sign-off's own report. The 2-core run was made under `taskset -c 0,1`, as CI may have 2 cores. Each admittance run now holds two AC analyses, one in antiphase and one in phase. The row of our tests was timed apart, with `time tclsh tests/all.tcl` in the work tree (8 cores) and in the 2-core clone.
