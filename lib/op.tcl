@@ -285,7 +285,8 @@ proc op::probe_lines {tag gate drain source bulk} {
 proc op::taylor_lines {tag count} {
     variable step
     set h $step
-    foreach point {{0 0} {p1 0} {n1 0} {p2 0} {n2 0} {0 p1} {0 n1} {0 p2} {0 n2} {p1 p1} {p1 n1} {n1 p1} {n1 n1}} {
+    variable stencil
+    foreach point $stencil {
         lassign $point g d
         set i($g,$d) "i(vprobe_${tag}_${g}_$d)"
     }
@@ -550,6 +551,9 @@ proc op::collect {name channel} {
     set ::op::done $name
 }
 
+# Words of a line that reports a failure, in any case
+set op::error_pattern {error|abort|fatal|can't|cannot|not found|no such}
+
 # Lines that ngspice prints around the figures and that carry no result
 set op::notice_patterns {
     {^\s*$}
@@ -563,26 +567,34 @@ set op::notice_patterns {
     {^Warning: Pdibl[12] = \S+ is negative\.$}
 }
 
+# A line that is a known notice and names no error
+proc op::notice {line} {
+    variable notice_patterns
+    variable error_pattern
+    if {[regexp -nocase $error_pattern $line]} {
+        return 0
+    }
+    foreach pattern $notice_patterns {
+        if {[regexp $pattern $line]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Figures of ngspice output: a list of rows, each a dict with corner, vdd,
 # temp, lo and every figure. Any line with 'error' fails, and so do a nonzero
 # status, a block without an end, a figure missing, repeated or not a finite
 # number, and a line inside a block that is neither a figure nor a known notice.
 proc op::parse {output {status 0} {source ngspice} {errors {}}} {
-    variable notice_patterns
+    variable error_pattern
     if {$status ne "0"} {
         norma::fail "$source: $status"
     }
     set number 0
     foreach line [split $errors \n] {
         incr number
-        set known 0
-        foreach pattern $notice_patterns {
-            if {[regexp $pattern $line]} {
-                set known 1
-                break
-            }
-        }
-        if {!$known || [regexp -nocase {error|abort|fatal|can't|cannot|not found|no such} $line]} {
+        if {![notice $line]} {
             norma::fail "$source, standard error line $number: [string trim $line]"
         }
     }
@@ -593,7 +605,7 @@ proc op::parse {output {status 0} {source ngspice} {errors {}}} {
     foreach line [split $output \n] {
         incr number
         set where "$source, line $number"
-        if {[regexp -nocase {error|abort|fatal|can't|cannot|not found|no such} $line]} {
+        if {[regexp -nocase $error_pattern $line]} {
             norma::fail "$where: [string trim $line]"
         }
         if {[regexp {^@op begin (\S+) (\S+) (\S+) (\S+)\s*$} $line -> corner vdd temp lo]} {
@@ -632,14 +644,7 @@ proc op::parse {output {status 0} {source ngspice} {errors {}}} {
             dict set row $name $value
             continue
         }
-        set known 0
-        foreach pattern $notice_patterns {
-            if {[regexp $pattern $line]} {
-                set known 1
-                break
-            }
-        }
-        if {!$known} {
+        if {![notice $line]} {
             norma::fail "$where: unparsed line '[string trim $line]'"
         }
     }
