@@ -857,6 +857,7 @@ proc op {args} {
     # run folders sit beside the CSV, one a corner
     set csv [file normalize $csv]
     set rows [op::grid $corners $temps $vdds [file dirname $csv] [op::jobs]]
+    op::csv $rows $csv
     foreach corner $corners {
         puts [op::table $rows $corner]
     }
@@ -874,6 +875,5 @@ proc op {args} {
     } else {
         puts "headroom holds at every condition of the grid"
     }
-    op::csv $rows $csv
     puts "figures written to $csv"
 }
