@@ -277,17 +277,17 @@ The figures at tt agree exactly between the runs, and those of the included mode
 
 ## Sign-off times
 
-These are the times of `bash .ci/run` on two fresh clones on this machine, from the sign-off's own report. The 2-core run was made under `taskset -c 0,1`, as CI may have 2 cores. Each admittance run now holds two AC analyses, one in antiphase and one in phase. The row of our tests was timed apart, with `time tclsh tests/all.tcl` in the work tree (8 cores) and in the 2-core clone.
+These are the times of `bash .ci/run` on two fresh clones of the commit that brought `op`, on this machine, from the sign-off's own report. The 2-core run was made under `taskset -c 0,1`, as CI may have 2 cores. Each admittance run now holds two AC analyses, one in antiphase and one in phase. The row of our tests was timed apart, with `time tclsh tests/all.tcl` in the work tree (8 cores) and in the 2-core clone. They now include `op` at tt, run twice, and the single-unit decks of the `op` cross-checks.
 
 | Stage | 8 cores (s) | 2 cores (s) |
 | --- | --- | --- |
-| DRC of norma_yneg, KLayout deck and Magic full rules | 8.6 | 6.3 |
-| LVS of norma_yneg | 2.9 | 2.3 |
-| extraction of norma_yneg with resistance | 8.4 | 9.1 |
-| spec rows, 5 admittance and 20 enable runs | 21.4 | 44.3 |
-| whole sign-off, wall | 23 | 45 |
-| our tests, `tclsh tests/all.tcl` | 4.2 | 5.3 |
-| whole `.ci/run`, wall | 29 | 51 |
+| DRC of norma_yneg, KLayout deck and Magic full rules | 4.5 | 6.7 |
+| LVS of norma_yneg | 1.3 | 1.7 |
+| extraction of norma_yneg with resistance | 4.4 | 4.5 |
+| spec rows, 5 admittance and 20 enable runs | 11.5 | 29.0 |
+| whole sign-off, wall | 13 | 30 |
+| our tests, `tclsh tests/all.tcl` | 7.0 | 7.0 |
+| whole `.ci/run`, wall | 22 | 41 |
 
 One admittance run of the extracted cell, `ngspice -b run.sp` in the tt run folder on one core, takes 3.2 s including the model load. Our tests include the tt model files one by one, as the sign-off's run decks do, so each deck of a test loads its models in about 0.2 s.
 
