@@ -494,7 +494,6 @@ proc op::jobs {} {
 proc op::run_decks {runs jobs} {
     variable pending
     variable results
-    variable runs_given $runs
     set pending $runs
     set results {}
     set running 0
@@ -513,7 +512,7 @@ proc op::run_decks {runs jobs} {
                 continue
             }
             fconfigure $channel -blocking 0
-            fileevent $channel readable [list op::collect $name $channel]
+            fileevent $channel readable [list op::collect $name $dir $channel]
             dict set results $name [list running "" ""]
             incr running
         }
@@ -525,7 +524,7 @@ proc op::run_decks {runs jobs} {
     return $results
 }
 
-proc op::collect {name channel} {
+proc op::collect {name dir channel} {
     variable results
     set output [lindex [dict get $results $name] 1]
     append output [read $channel]
@@ -543,8 +542,7 @@ proc op::collect {name channel} {
             set status "ngspice failed: $message"
         }
     }
-    set errors [file join [lindex [lsearch -index 0 -inline $::op::runs_given $name] 1] ngspice.err]
-    if {[catch {norma::read_file $errors} text]} {
+    if {[catch {norma::read_file [file join $dir ngspice.err]} text]} {
         set text "error: $text"
     }
     dict set results $name [list $status $output $text]
@@ -818,8 +816,7 @@ proc op::run_all {top decks jobs} {
     set rows {}
     foreach {name text} $decks {
         lassign [dict get $results $name] status output errors
-        set where [file join {*}[lrange [file split $top] [llength [file split $norma::root]] end] $name ngspice.out]
-        lappend rows {*}[parse $output $status "ngspice at $name ($where)" $errors]
+        lappend rows {*}[parse $output $status "ngspice at $name ([file join $top $name ngspice.out])" $errors]
     }
     return $rows
 }
