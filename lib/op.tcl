@@ -60,8 +60,14 @@ set op::figures {
     m4_cdb_ff     fF   "M4 unit drain junction"
     m4_csb_ff     fF   "M4 unit source junction"
     m5_id_ma      mA   "M5 unit current"
+    m5_gm_ms      mS   "M5 unit g_m5"
+    m5_gmb_ms     mS   "M5 unit g_mb5"
     m5_gds_ms     mS   "M5 unit g_ds5"
     m5_cds_ff     fF   "M5 unit C_ds5"
+    m4_gm_id_wi   1/V  "M4 unit g_m/I_D ceiling, weak inversion"
+    mim_unit_ff   fF   "leaf_mim unit capacitance"
+    rg_kohm       kOhm "Rg segment resistance"
+    rg_c_ff       fF   "Rg segment capacitance at one end"
     m1_k20        A/V2 "M1 Taylor vgs^2"
     m1_k11        A/V2 "M1 Taylor vgs*vds"
     m1_k02        A/V2 "M1 Taylor vds^2"
@@ -84,6 +90,15 @@ set op::figures {
     m5_vsd_v      V    "M5 Vsd"
     m5_vdsat_v    V    "M5 Vdsat"
 }
+
+# Admittance matrix of one M4 unit at its bias, from its terminals: the
+# current into terminal i from the voltage on terminal j, as conductance and
+# capacitance
+foreach op::pair {gg gd gs dg dd ds sg sd ss} {
+    lappend op::figures m4_g_${op::pair}_ms mS "M4 unit Y_$op::pair, real" \
+        m4_c_${op::pair}_ff fF "M4 unit Y_$op::pair, imaginary over omega"
+}
+unset op::pair
 
 # Headroom margins, worked out from the figures, as {name label expression}
 set op::margins {
@@ -346,8 +361,13 @@ proc op::op_lines {core yneg} {
         "let m4_cdb_ff = $m4\[capbd\] * 1e15" \
         "let m4_csb_ff = $m4\[capbs\] * 1e15" \
         "let m5_id_ma = abs($m5\[id\]) * 1e3" \
+        "let m5_gm_ms = $m5\[gm\] * 1e3" \
+        "let m5_gmb_ms = $m5\[gmbs\] * 1e3" \
         "let m5_gds_ms = $m5\[gds\] * 1e3" \
-        "let m5_cds_ff = ($m5\[cdd\] + $m5\[capbd\] + $m5\[cgdo\]) * 1e15"
+        "let m5_cds_ff = ($m5\[cdd\] + $m5\[capbd\] + $m5\[cgdo\]) * 1e15" \
+        "let mim_unit_ff = @c.xyneg.xcsa_1.x0.c1\[capacitance\] * 1e15" \
+        "let rg_kohm = -0.01 / i(vrg) * 1e-3" \
+        "alter vm4y_s dc = \$&v_sa_v"
     lappend lines {*}[taylor_lines m1 $sw] {*}[taylor_lines m3 $n3]
     lappend lines \
         "let m1_vds_v = v(ifp) - v(ta)" \
@@ -357,6 +377,48 @@ proc op::op_lines {core yneg} {
         "let m4_vdsat_v = abs($m4\[vdsat\])" \
         "let m5_vsd_v = v(vdd) - v(xyneg.sa)" \
         "let m5_vdsat_v = abs($m5\[vdsat\])"
+    return $lines
+}
+
+# Three copies of one M4 unit at the unit's bias, each driven at one terminal,
+# for the unit's admittance matrix; the source follows the cell's source node
+# through an alter after each .op. The copies hang off the cell through
+# controlled sources, so they load nothing, and they are read in an .ac run of
+# their own with the tail drive off. A fourth copy has its source-gate voltage
+# swept, and the highest g_m/I_D of the sweep is the unit's weak-inversion
+# ceiling. Last, one Rg segment at 10 mV, whose imaginary admittance in the
+# same .ac run is the kit's capacitance at its driven end.
+proc op::unit_probe_lines {} {
+    set lines [list \
+        "Em4y_g m4y_g 0 vg4 0 1" \
+        "Em4y_d m4y_d 0 yta 0 1" \
+        "Vm4y_s m4y_s 0 dc 1" \
+        "Em4y_b m4y_b 0 vdd_yneg 0 1"]
+    foreach driven {g d s} {
+        foreach terminal {g d s} {
+            set ac [expr {$terminal eq $driven ? 1 : 0}]
+            lappend lines "Vm4y_$driven$terminal m4y_${driven}_$terminal m4y_$terminal dc 0 ac $ac"
+        }
+        lappend lines "Xm4y_$driven m4y_${driven}_d m4y_${driven}_g m4y_${driven}_s m4y_b leaf_pfet"
+    }
+    lappend lines "Vwi m4y_s m4wi_g dc 0.5" "Vwid m4wi_d m4y_d dc 0" \
+        "Xm4wi m4wi_d m4wi_g m4y_s m4y_b leaf_pfet"
+    lappend lines "Vrg rgp 0 dc 0.01 ac 1" "Xrg rgp 0 0 leaf_rbias"
+    return $lines
+}
+
+proc op::unit_ac_lines {} {
+    variable frequency
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set lines [list "let rg_c_ff = imag(-i(vrg)) / $omega * 1e15"]
+    foreach row {g d s} {
+        foreach column {g d s} {
+            lappend lines \
+                "let y_unit = -i(vm4y_$column$row)" \
+                "let m4_g_$row${column}_ms = real(y_unit) * 1e3" \
+                "let m4_c_$row${column}_ff = imag(y_unit) / $omega * 1e15"
+        }
+    }
     return $lines
 }
 
@@ -417,14 +479,19 @@ proc op::deck {corner temps vdds cells {models {}} {states {}}} {
     foreach line [concat [probe_lines m1 lop ifp ta 0] [probe_lines m3 g3 ta 0 0]] {
         append text $line\n
     }
+    foreach line [unit_probe_lines] {
+        append text $line\n
+    }
     append text ".option reltol=1e-6 vntol=1e-9 abstol=1e-14\n"
     append text ".nodeset v(g3)=0.9 v(locm)=1.3 v(ta)=0.3 v(tb)=0.3 v(nba)=0.9\n"
     append text "\n.control\nset num_threads=1\n"
     set op_lines [op_lines $core $yneg]
     set ac_names {g_tail_ms c_tail_ff g_neg_ms c_neg_ff g_tail_cm_ms c_tail_cm_ff g_cm_ms c_cm_ff}
+    set unit_names [lsearch -all -inline -regexp [figure_names] {^m4_[gc]_.._}]
+    lappend unit_names rg_c_ff m4_gm_id_wi
     set op_names {}
     foreach name [figure_names] {
-        if {$name ni $ac_names} {
+        if {$name ni $ac_names && $name ni $unit_names} {
             lappend op_names $name
         }
     }
@@ -451,6 +518,15 @@ proc op::deck {corner temps vdds cells {models {}} {states {}}} {
                     append text "print $name\n"
                 }
                 append text "alter @itb\[acphase\] = 180\n"
+                append text "alter @ita\[acmag\] = 0\nalter @itb\[acmag\] = 0\n"
+                append text "ac lin 1 $frequency $frequency\n"
+                append text [join [unit_ac_lines] \n]\n
+                foreach name [lrange $unit_names 0 end-1] {
+                    append text "print $name\n"
+                }
+                append text "alter @ita\[acmag\] = 1\nalter @itb\[acmag\] = 1\n"
+                append text "dc vwi 0.05 1.0 0.01\n"
+                append text "let m4_gm_id_wi = vecmax(deriv(ln(abs(i(vwid)))))\nprint m4_gm_id_wi\n"
                 append text "echo \"@op end\"\n"
                 append text "destroy all\n"
             }

@@ -28,7 +28,7 @@ test op-1 {a whole block of ngspice output gives one row with every figure} -bod
     set row [lindex $rows 0]
     list [llength $rows] [dict size $row] [expr {[dict size $row] == [llength [op::figure_names]] + 4}] \
         [dict get $row corner] [dict get $row temp] [dict get $row lo] [dict get $row i_m3_ma]
-} -result {1 69 1 tt 27 cross 1.705959e+00}
+} -result {1 93 1 tt 27 cross 1.705959e+00}
 
 test op-2 {an ngspice error inside a block fails} -body {
     lassign [refused {op::parse [case_text op_output_error.txt]}] code kind message

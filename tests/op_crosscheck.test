@@ -2,6 +2,7 @@ package require tcltest 2
 namespace import tcltest::*
 source [file join [file dirname [info script]] helpers.tcl]
 source [file join $::root lib sizes.tcl]
+source [file join $::root lib equations.tcl]
 
 sizes::load [file join $::root design sizes.tcl]
 set counts [sizes::core]
@@ -303,6 +304,169 @@ print cgd_ff
         [agree m4_gds_ms [dict get $row m4_gds_ms] [dict get $figures gds_ms] 0.05] \
         [agree m4_cgs_ff [dict get $row m4_cgs_ff] [dict get $figures cgs_ff] 0.1] \
         [agree m4_cgd_ff [dict get $row m4_cgd_ff] [dict get $figures cgd_ff] 0.3]
+} -result {}
+
+# M4 unit admittance matrix
+
+# Empty when value lies within tolerance of second, or within floor of it for
+# the entries near zero, else both numbers
+proc near {name value second tolerance floor} {
+    if {abs($value - $second) <= max($tolerance * abs($second), $floor)} {
+        return {}
+    }
+    format "%s %.4g against %.4g" $name $value $second
+}
+
+# One leaf_pfet at op's M4 bias, each terminal driven in turn with the other
+# two at AC ground. Entry XY is the current into X from the drive on Y.
+proc unit_matrix {} {
+    if {[info exists ::admittance]} {
+        return $::admittance
+    }
+    set row [crossing]
+    set omega [expr {2 * acos(-1) * $::frequency}]
+    set control {}
+    foreach driven {g d s} {
+        foreach terminal {g d s} {
+            lappend control "alter v$terminal ac = [expr {$terminal eq $driven}]"
+        }
+        lappend control "ac lin 1 $::frequency $::frequency"
+        foreach terminal {g d s} {
+            lappend control \
+                "let g_$terminal${driven}_ms = real(-i(v$terminal)) * 1e3" \
+                "let c_$terminal${driven}_ff = imag(-i(v$terminal)) / $omega * 1e15" \
+                "print g_$terminal${driven}_ms c_$terminal${driven}_ff"
+        }
+    }
+    set ::admittance [spice matrix [format {.include %s
+Vg g 0 dc 0.1 ac 0
+Vd d 0 dc %s ac 0
+Vs s 0 dc %s ac 0
+Vb b 0 1.8
+Xm4 d g s b leaf_pfet
+.option reltol=1e-6 vntol=1e-9 abstol=1e-14
+.control
+set num_threads=1
+%s
+.endc} [file join $::root netlist norma_yneg.spice] [dict get $row v_tail_v] [dict get $row v_sa_v] \
+        [join $control \n]]]
+}
+
+# 1 % on the large entries, with floors of 1e-4 mS and 0.02 fF for those near
+# zero. The gate row's conductances, about 1e-5 mS, fall under their floor, so
+# they are not really checked.
+test op_crosscheck-9 {the M4 unit admittance matrix agrees with single-unit .ac} -body {
+    set row [crossing]
+    set single [unit_matrix]
+    set misses {}
+    foreach pair {gg gd gs dg dd ds sg sd ss} {
+        lappend misses {*}[near m4_g_${pair}_ms [dict get $row m4_g_${pair}_ms] [dict get $single g_${pair}_ms] 0.01 1e-4] \
+            {*}[near m4_c_${pair}_ff [dict get $row m4_c_${pair}_ff] [dict get $single c_${pair}_ff] 0.01 0.02]
+    }
+    set misses
+} -result {}
+
+# Every off-diagonal entry of op's matrix must miss its mirror in the unit's,
+# or test 9 could not tell a row from a column
+test op_crosscheck-10 {the M4 unit matrix is far from symmetric, so a swap of rows and columns fails} -body {
+    set row [crossing]
+    set single [unit_matrix]
+    set matches {}
+    foreach {pair mirror} {gd dg gs sg ds sd dg gd sg gs sd ds} {
+        if {[near g [dict get $row m4_g_${pair}_ms] [dict get $single g_${mirror}_ms] 0.01 1e-4] eq ""} {
+            lappend matches m4_g_${pair}_ms
+        }
+        if {[near c [dict get $row m4_c_${pair}_ff] [dict get $single c_${mirror}_ff] 0.01 0.02] eq ""} {
+            lappend matches m4_c_${pair}_ff
+        }
+    }
+    set matches
+} -result {}
+
+# M4 weak-inversion g_m/I_D
+
+# The same window as op, 0.05 to 1.0 V, at 1 mV steps and one step beyond each
+# end, with central differences of ln I_D; returns the peak and whether it
+# lies inside the window, where leakage bends g_m/I_D down at the low end
+proc unit_gm_id {} {
+    set row [crossing]
+    set path [file join $::scratch gm_id.txt]
+    spice gm_id [format {.include %s
+Vs s 0 %s
+Vsg s g 0.5
+Vd d 0 %s
+Vb b 0 1.8
+Xm4 d g s b leaf_pfet
+.option reltol=1e-6 vntol=1e-9 abstol=1e-14
+.control
+set num_threads=1
+set wr_singlescale
+dc vsg 0.049 1.001 0.001
+wrdata %s i(vd)
+.endc} [file join $::root netlist norma_yneg.spice] [dict get $row v_sa_v] [dict get $row v_tail_v] $path]
+
+    set points {}
+    set fd [open $path]
+    foreach line [split [read $fd] \n] {
+        if {[llength $line] == 2} {
+            lappend points [list [lindex $line 0] [expr {log(abs([lindex $line 1]))}]]
+        }
+    }
+    close $fd
+    if {[llength $points] < 952} {
+        error "the sweep has only [llength $points] points"
+    }
+    set best 0.0
+    set at 0.0
+    for {set k 1} {$k < [llength $points] - 1} {incr k} {
+        lassign [lindex $points $k] vsg
+        if {$vsg < 0.05 - 1e-6 || $vsg > 1.0 + 1e-6} {
+            continue
+        }
+        lassign [lindex $points [expr {$k - 1}]] below low
+        lassign [lindex $points [expr {$k + 1}]] above high
+        set slope [expr {($high - $low) / ($above - $below)}]
+        if {$slope > $best} {
+            set best $slope
+            set at $vsg
+        }
+    }
+    list $best [expr {$at > 0.06 && $at < 0.99}]
+}
+
+test op_crosscheck-11 {the M4 g_m/I_D ceiling agrees with a finer sweep of one unit, whose peak lies inside the window} -body {
+    lassign [unit_gm_id] best inside
+    list [agree m4_gm_id_wi [dict get [crossing] m4_gm_id_wi] $best 0.03] $inside
+} -result {{} 1}
+
+test op_crosscheck-12 {the M4 g_m/I_D ceiling lies between g_m/I_D at the bias and q/kT} -body {
+    set row [crossing]
+    set bias [expr {[dict get $row m4_gm_ms] / [dict get $row m4_id_ma]}]
+    set thermal [expr {1.602176634e-19 / (1.380649e-23 * ([dict get $row temp] + 273.15))}]
+    set ceiling [dict get $row m4_gm_id_wi]
+    if {$bias < $ceiling && $ceiling < $thermal} {
+        return {}
+    }
+    format "m4_gm_id_wi %.4g outside %.4g to %.4g" $ceiling $bias $thermal
+} -result {}
+
+# MIM unit and Rg segment
+
+# The kit's cap_mim_m3_1 widens each side by sw_cap_mim_dw and charges
+# sw_cap_mim_ca per um^2 of the widened plate. parameters_cap_nom.spice, which
+# the tt section includes, sets them to 0.15 um and 2 fF/um^2, so an 8 um
+# square unit is 2 fF/um^2 x (8 + 0.15 um)^2 = 132.845 fF.
+test op_crosscheck-13 {the leaf_mim unit capacitance is the kit's hand calculation} -body {
+    lassign [sizes::leaf leaf_mim] width length
+    agree mim_unit_ff [dict get [crossing] mim_unit_ff] [expr {2.0 * ($width + 0.15) * ($length + 0.15)}] 0.005
+} -result {}
+
+# The kit gives the body a tc1 of -2.47e-3/K from 25 C, but ngspice ignores a
+# model's tc1 on a resistor whose value is an expression of a node voltage, as
+# the body's is. Only the heads move, by 0.2 ohm at 27 C.
+test op_crosscheck-14 {the Rg segment resistance agrees with eq::xhigh_po_resistance} -body {
+    set hand [expr {[eq::xhigh_po_resistance {*}[sizes::leaf leaf_rbias]] * 1e-3}]
+    agree rg_kohm [dict get [crossing] rg_kohm] $hand 0.005
 } -result {}
 
 cleanupTests
