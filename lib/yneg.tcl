@@ -1,0 +1,1072 @@
+# yneg: the cancellation targets of (9) and (18), and the Yneg cell sized for them
+
+source [file join $norma::root lib equations.tcl]
+source [file join $norma::root lib op.tcl]
+
+namespace eval yneg {
+    variable nets {ta tb ga gb sa sb}
+    variable steps 50
+    variable tolerance 1e-9
+    # the partial-cancellation range of (A3) is scanned in this many points
+    # for the root of (18)
+    variable scan 400
+}
+
+# Lumped wiring of the extracted cell
+
+# Elements of one subcircuit of a SPICE netlist, continuation lines joined, as
+# a list of {name nodes parameters}; a line that can't be read fails
+proc yneg::read_subckt {path cell} {
+    set text [norma::read_file $path]
+    regsub -all {\n\+} $text { } text
+    set inside 0
+    set found 0
+    set elements {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match {\**} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            if {[lindex $words 1] eq $cell} {
+                set inside 1
+                set found 1
+                set pins [lrange $words 2 end]
+            }
+            continue
+        }
+        if {$head eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        set nodes {}
+        set parameters {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([A-Za-z_]+)=(\S+)$} $word -> key value]} {
+                dict set parameters [string tolower $key] $value
+            } elseif {[dict size $parameters]} {
+                norma::fail "$path, line $number: '$word' after the parameters"
+            } else {
+                lappend nodes $word
+            }
+        }
+        lappend elements [list [lindex $words 0] $nodes $parameters]
+    }
+    if {!$found} {
+        norma::fail "$path holds no subcircuit $cell"
+    }
+    return [list $pins $elements]
+}
+
+# A SPICE value with its scale suffix, as a double
+proc yneg::value {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> number suffix]} {
+        norma::fail "'$text' is not a SPICE value"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($number)}]
+    }
+    expr {$number * [dict get $scales [string tolower $suffix]]}
+}
+
+# The net of a node of an extracted netlist, whose pieces are NET__*
+proc yneg::net_of {node} {
+    regsub {__.*$} $node {} net
+    return $net
+}
+
+# Potentials and terminal conductances of one net's resistor network between
+# groups of pieces (the hub, the M4 terminals, the Cc plates of a tail): for
+# each group in turn at 1 V and the others at 0, the potential of every piece
+# by conjugate gradients with a diagonal preconditioner, and the current
+# leaving each group. Returns {matrix potentials}: matrix row j, column k is
+# the current leaving group j with group k at 1 V, so -matrix(j,k) is the
+# conductance between the two; potentials holds a dict of pieces for each k.
+# edges is a list of {piece piece ohm}.
+proc yneg::solve_groups {net edges groups} {
+    set neighbours {}
+    foreach edge $edges {
+        lassign $edge a b ohm
+        if {$ohm <= 0} {
+            norma::fail "$net: resistor of $ohm ohm between $a and $b"
+        }
+        if {$a eq $b} {
+            continue
+        }
+        set g [expr {1.0 / $ohm}]
+        dict lappend neighbours $a [list $b $g]
+        dict lappend neighbours $b [list $a $g]
+    }
+    set owner {}
+    set index 0
+    foreach group $groups {
+        if {![llength $group]} {
+            norma::fail "$net: a terminal group is empty"
+        }
+        set touched 0
+        foreach piece $group {
+            dict set owner $piece $index
+            if {[dict exists $neighbours $piece]} {
+                set touched 1
+            }
+        }
+        if {!$touched} {
+            norma::fail "$net: no resistor reaches the pieces [join $group {, }]"
+        }
+        incr index
+    }
+
+    # pieces reached from the terminals; the rest carry no terminal
+    set reached $owner
+    set queue [dict keys $owner]
+    while {[llength $queue]} {
+        set piece [lindex $queue end]
+        set queue [lrange $queue 0 end-1]
+        if {![dict exists $neighbours $piece]} {
+            continue
+        }
+        foreach pair [dict get $neighbours $piece] {
+            set next [lindex $pair 0]
+            if {![dict exists $reached $next]} {
+                dict set reached $next -1
+                lappend queue $next
+            }
+        }
+    }
+    set free {}
+    set slot {}
+    foreach piece [dict keys $reached] {
+        if {![dict exists $owner $piece]} {
+            dict set slot $piece [llength $free]
+            lappend free $piece
+        }
+    }
+    set diagonal {}
+    foreach piece $free {
+        set sum 0.0
+        foreach pair [dict get $neighbours $piece] {
+            set sum [expr {$sum + [lindex $pair 1]}]
+        }
+        lappend diagonal $sum
+    }
+
+    # the last group's column follows from the others, since potentials with
+    # every group at 1 V are 1 everywhere and no current flows
+    set matrix {}
+    set potentials {}
+    for {set k 0} {$k < [llength $groups] - 1} {incr k} {
+        set b {}
+        foreach piece $free {
+            set sum 0.0
+            foreach pair [dict get $neighbours $piece] {
+                lassign $pair next g
+                if {[dict exists $owner $next] && [dict get $owner $next] == $k} {
+                    set sum [expr {$sum + $g}]
+                }
+            }
+            lappend b $sum
+        }
+        set x [expr {[llength $free] ? [cg $free $slot $neighbours $diagonal $b $net] : {}}]
+        set potential {}
+        dict for {piece group} $owner {
+            dict set potential $piece [expr {$group == $k ? 1.0 : 0.0}]
+        }
+        # rounding leaves a potential a hair outside 0 to 1
+        foreach piece $free value $x {
+            dict set potential $piece [expr {min(1.0, max(0.0, $value))}]
+        }
+        set currents [lrepeat [llength $groups] 0.0]
+        dict for {piece group} $owner {
+            if {![dict exists $neighbours $piece]} {
+                continue
+            }
+            foreach pair [dict get $neighbours $piece] {
+                lassign $pair next g
+                set current [expr {$g * ([dict get $potential $piece] - [dict get $potential $next])}]
+                lset currents $group [expr {[lindex $currents $group] + $current}]
+            }
+        }
+        lappend matrix $currents
+        lappend potentials $potential
+    }
+    set last {}
+    foreach piece [dict keys [lindex $potentials 0]] {
+        set sum 1.0
+        foreach potential $potentials {
+            set sum [expr {$sum - [dict get $potential $piece]}]
+        }
+        dict set last $piece [expr {min(1.0, max(0.0, $sum))}]
+    }
+    lappend potentials $last
+    set currents {}
+    for {set j 0} {$j < [llength $groups]} {incr j} {
+        set sum 0.0
+        foreach column $matrix {
+            set sum [expr {$sum - [lindex $column $j]}]
+        }
+        lappend currents $sum
+    }
+    lappend matrix $currents
+
+    # the matrix was filled by columns
+    set transposed {}
+    for {set j 0} {$j < [llength $groups]} {incr j} {
+        lappend transposed [lmap column $matrix {lindex $column $j}]
+    }
+    list $transposed $potentials
+}
+
+proc yneg::cg {free index neighbours diagonal b net} {
+    set n [llength $free]
+    set limit [expr {10 * $n + 100}]
+    set x [lrepeat $n 0.0]
+    set r $b
+    set z [lmap ri $r di $diagonal {expr {$ri / $di}}]
+    set p $z
+    set rz 0.0
+    set norm_b 0.0
+    foreach ri $r zi $z {
+        set rz [expr {$rz + $ri * $zi}]
+        set norm_b [expr {$norm_b + $ri * $ri}]
+    }
+    if {$norm_b == 0} {
+        return $x
+    }
+    for {set step 0} {$step < $limit} {incr step} {
+        # q = A p
+        set q {}
+        foreach piece $free {
+            set i [dict get $index $piece]
+            set sum [expr {[lindex $diagonal $i] * [lindex $p $i]}]
+            foreach pair [dict get $neighbours $piece] {
+                lassign $pair next g
+                if {[dict exists $index $next]} {
+                    set sum [expr {$sum - $g * [lindex $p [dict get $index $next]]}]
+                }
+            }
+            lappend q $sum
+        }
+        set pq 0.0
+        foreach pi $p qi $q {
+            set pq [expr {$pq + $pi * $qi}]
+        }
+        set alpha [expr {$rz / $pq}]
+        set x [lmap xi $x pi $p {expr {$xi + $alpha * $pi}}]
+        set r [lmap ri $r qi $q {expr {$ri - $alpha * $qi}}]
+        set norm 0.0
+        foreach ri $r {
+            set norm [expr {$norm + $ri * $ri}]
+        }
+        if {$norm <= 1e-26 * $norm_b} {
+            return $x
+        }
+        set z [lmap ri $r di $diagonal {expr {$ri / $di}}]
+        set rz_next 0.0
+        foreach ri $r zi $z {
+            set rz_next [expr {$rz_next + $ri * $zi}]
+        }
+        set beta [expr {$rz_next / $rz}]
+        set rz $rz_next
+        set p [lmap zi $z pi $p {expr {$zi + $beta * $pi}}]
+    }
+    norma::fail "$net: the resistor network did not converge in $limit steps"
+}
+
+# The wiring of the extracted norma_yneg as eq::yneg_nodal takes it: each
+# signal net's resistance from its hub to its M4 terminals, where its other
+# terminals sit along it, and every wiring capacitance, split between the two
+# ends of each net by the potential of its piece. Supplies, bias nets and vg4
+# are AC ground, and their own resistance is left out.
+proc yneg::lump {path} {
+    variable nets
+    lassign [read_subckt $path norma_yneg] pins elements
+    foreach pin {ta tb} {
+        if {$pin ni $pins} {
+            norma::fail "$path: norma_yneg has no pin $pin"
+        }
+    }
+    set edges {}
+    set caps {}
+    set groups {}
+    set m4_count 0
+    set m5_count 0
+    foreach element $elements {
+        lassign $element name nodes parameters
+        switch -glob -- [string tolower $name] {
+            r* {
+                if {[llength $nodes] != 3} {
+                    norma::fail "$path: resistor $name is not 'name node node value'"
+                }
+                lassign $nodes a b ohm
+                set net [net_of $a]
+                if {[net_of $b] ne $net} {
+                    norma::fail "$path: resistor $name joins two nets, $net and [net_of $b]"
+                }
+                dict lappend edges $net [list $a $b [value $ohm]]
+            }
+            c* {
+                if {[llength $nodes] != 3} {
+                    norma::fail "$path: capacitor $name is not 'name node node value'"
+                }
+                lassign $nodes a b farad
+                lappend caps [list $a $b [value $farad]]
+            }
+            x* {
+                set model [lindex $nodes end]
+                set terminals [lrange $nodes 0 end-1]
+                # a schematic netlist holds the leaf cells, an extracted one the kit's devices
+                set kind ""
+                switch -glob -- $model {
+                    *pfet_01v8 {
+                        set length [expr {[dict exists $parameters l] ? [value [dict get $parameters l]] : 0}]
+                        set kind [expr {abs($length - 0.15) < 1e-6 ? "short" : "long"}]
+                    }
+                    leaf_pfet {
+                        set kind short
+                    }
+                    leaf_pfet_long {
+                        set kind long
+                    }
+                    *cap_mim_m3_1 - leaf_mim {
+                        set kind mim
+                    }
+                    *res_xhigh_po* - leaf_rbias {
+                        set kind rg
+                    }
+                }
+                switch -- $kind {
+                    short - long {
+                        # Magic names either diffusion the drain
+                        lassign $terminals d g s
+                        set ends [lsort [list [net_of $d] [net_of $s]]]
+                        if {[net_of $s] in {ta tb}} {
+                            lassign [list $s $d] d s
+                        }
+                        if {$kind eq "short" && $ends in {{sa ta} {sb tb}}} {
+                            incr m4_count
+                            foreach piece [list $d $g $s] {
+                                dict lappend groups [net_of $piece].m4 $piece
+                            }
+                        } elseif {$kind eq "long" && [lsearch -regexp $ends {^s[ab]$}] >= 0} {
+                            foreach piece [list $d $s] {
+                                if {[net_of $piece] in {sa sb}} {
+                                    dict lappend groups [net_of $piece].m5 $piece
+                                } elseif {[net_of $piece] eq "vdd"} {
+                                    dict lappend groups vdd.m5 $piece
+                                    incr m5_count
+                                }
+                            }
+                        }
+                    }
+                    mim {
+                        foreach piece [lrange $terminals 0 1] {
+                            dict lappend groups [net_of $piece].mim $piece
+                        }
+                    }
+                    rg {
+                        foreach piece [lrange $terminals 0 1] {
+                            dict lappend groups [net_of $piece].rg $piece
+                        }
+                    }
+                }
+            }
+        }
+    }
+    if {!$m4_count} {
+        norma::fail "$path: norma_yneg holds no M4 device (pfet_01v8 of L = 0.15 um or leaf_pfet, between a tail and its source node)"
+    }
+
+    # terminal groups of each net: the hub, the M4 terminals and, on a tail,
+    # the Cc plates when they sit apart from both
+    set resistance {}
+    set tails {}
+    set at {}
+    set layout {}
+    foreach net $nets {
+        if {![dict exists $groups $net.m4]} {
+            norma::fail "$path: no M4 terminal on net $net"
+        }
+        set device [lsort -unique [dict get $groups $net.m4]]
+        if {$net in {ta tb}} {
+            set hub [list $net]
+            set other [expr {[dict exists $groups $net.mim] ? [lsort -unique [dict get $groups $net.mim]] : {}}]
+            set point $net.cc
+        } else {
+            if {![dict exists $groups $net.mim]} {
+                norma::fail "$path: no MiM capacitor on net $net"
+            }
+            set hub [lsort -unique [dict get $groups $net.mim]]
+            set kind [dict get {ga rg gb rg sa m5 sb m5} $net]
+            set other [expr {[dict exists $groups $net.$kind] ? [dict get $groups $net.$kind] : {}}]
+            set point $net.$kind
+        }
+        set net_edges [expr {[dict exists $edges $net] ? [dict get $edges $net] : {}}]
+        if {![llength $net_edges] || [overlap $hub $device]} {
+            dict set resistance $net 0.0
+            dict set layout $net [list [list $net] {}]
+            continue
+        }
+        if {$net in {ta tb} && [llength $other] && ![overlap $other [concat $hub $device]]} {
+            lassign [solve_groups $net $net_edges [list $hub $device $other]] matrix potentials
+            set conductances [list [expr {-[lindex $matrix 0 1]}] [expr {-[lindex $matrix 0 2]}] [expr {-[lindex $matrix 1 2]}]]
+            dict set tails $net [lmap g $conductances {expr {max(0.0, $g)}}]
+            dict set layout $net [list [list $net $net.d $net.cc] $potentials]
+            continue
+        }
+        lassign [solve_groups $net $net_edges [list $hub $device]] matrix potentials
+        set conductance [expr {-[lindex $matrix 0 1]}]
+        if {$conductance <= 0} {
+            norma::fail "$net: no current flows from the hub to the M4 terminals"
+        }
+        dict set resistance $net [expr {1.0 / $conductance}]
+        dict set layout $net [list [list $net $net.d] $potentials]
+        if {[llength $other]} {
+            set sum 0.0
+            foreach piece $other {
+                set sum [expr {$sum + [piece_potential [lindex $potentials 0] $piece]}]
+            }
+            dict set at $point [expr {$sum / [llength $other]}]
+        }
+    }
+
+    # The M5 sources sit above the vdd pin by the supply wiring, which lowers
+    # the cell's current. Each unit's share is the resistance to all of them
+    # times their count.
+    set source_ohm 0.0
+    if {[dict exists $edges vdd] && $m5_count && "vdd" in $pins} {
+        set sources [lsort -unique [dict get $groups vdd.m5]]
+        if {"vdd" ni $sources} {
+            lassign [solve_groups vdd [dict get $edges vdd] [list [list vdd] $sources]] matrix
+            set conductance [expr {-[lindex $matrix 0 1]}]
+            if {$conductance <= 0} {
+                norma::fail "vdd: no current flows from the pin to the M5 sources"
+            }
+            set source_ohm [expr {$m5_count / $conductance}]
+        }
+    }
+
+    # wiring capacitances on the lumped nodes
+    set lumped {}
+    foreach cap $caps {
+        lassign $cap a b farad
+        if {[net_of $a] eq [net_of $b]} {
+            continue
+        }
+        foreach {node_a weight_a} [ends $a $layout] {
+            foreach {node_b weight_b} [ends $b $layout] {
+                if {$node_a eq $node_b} {
+                    continue
+                }
+                set key [lsort [list $node_a $node_b]]
+                set part [expr {$farad * $weight_a * $weight_b}]
+                dict set lumped $key [expr {([dict exists $lumped $key] ? [dict get $lumped $key] : 0.0) + $part}]
+            }
+        }
+    }
+    set cap_list {}
+    dict for {key farad} $lumped {
+        if {$farad != 0} {
+            lappend cap_list [list {*}$key $farad]
+        }
+    }
+    dict create r $resistance tails $tails at $at caps $cap_list m5_source_ohm $source_ohm
+}
+
+proc yneg::overlap {first second} {
+    foreach piece $first {
+        if {$piece in $second} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc yneg::piece_potential {potential piece} {
+    if {[dict exists $potential $piece]} {
+        return [dict get $potential $piece]
+    }
+    # a piece that no resistor reaches sits with the hub's terminals
+    return 1.0
+}
+
+# The lumped nodes a piece maps to, with weights: each terminal group's node
+# by the piece's potential with that group at 1 V, or AC ground
+proc yneg::ends {piece layout} {
+    set net [net_of $piece]
+    if {![dict exists $layout $net]} {
+        return {0 1.0}
+    }
+    lassign [dict get $layout $net] nodes potentials
+    if {[llength $nodes] == 1} {
+        return [list $net 1.0]
+    }
+    if {![dict exists [lindex $potentials 0] $piece]} {
+        return [list $net 1.0]
+    }
+    set ends {}
+    foreach node $nodes potential $potentials {
+        set weight [dict get $potential $piece]
+        if {$weight != 0} {
+            lappend ends $node $weight
+        }
+    }
+    return $ends
+}
+
+proc yneg::resistance_text {conductance} {
+    expr {$conductance > 0 ? "[format %.2f [expr {1.0 / $conductance}]] ohm" : "no direct path"}
+}
+
+# Total wiring capacitance of each signal net to the supplies and to the
+# other signal nets, for the report
+proc yneg::wiring_summary {wiring} {
+    variable nets
+    set summary {}
+    foreach net $nets {
+        if {[dict exists $wiring tails $net]} {
+            set g [lindex [dict get $wiring tails $net] 0]
+            set ohm [expr {$g > 0 ? 1.0 / $g : "-"}]
+        } else {
+            set ohm [dict get $wiring r $net]
+        }
+        dict set summary $net [list $ohm 0.0 0.0]
+    }
+    foreach cap [dict get $wiring caps] {
+        lassign $cap a b farad
+        set net_a [lindex [split $a .] 0]
+        set net_b [lindex [split $b .] 0]
+        foreach {net other} [list $net_a $net_b $net_b $net_a] {
+            if {$net eq "0"} {
+                continue
+            }
+            lassign [dict get $summary $net] ohm ground coupling
+            if {$other eq "0"} {
+                set ground [expr {$ground + $farad}]
+            } else {
+                set coupling [expr {$coupling + $farad}]
+            }
+            dict set summary $net [list $ohm $ground $coupling]
+        }
+    }
+    return $summary
+}
+
+# The cell model from op figures
+
+# Unit figures of one op row, in SI units
+proc yneg::unit {row} {
+    set matrix {}
+    foreach pair {gg gd gs dg dd ds sg sd ss} {
+        dict set matrix $pair [list \
+            [expr {[dict get $row m4_g_${pair}_ms] * 1e-3}] \
+            [expr {[dict get $row m4_c_${pair}_ff] * 1e-15}]]
+    }
+    set unit [dict create \
+        i4 [expr {[dict get $row m4_id_ma] * 1e-3}] \
+        gm4 [expr {[dict get $row m4_gm_ms] * 1e-3}] \
+        ceiling [dict get $row m4_gm_id_wi] \
+        matrix $matrix \
+        i5 [expr {[dict get $row m5_id_ma] * 1e-3}] \
+        gm5 [expr {[dict get $row m5_gm_ms] * 1e-3}] \
+        gmb5 [expr {[dict get $row m5_gmb_ms] * 1e-3}] \
+        gds5 [expr {[dict get $row m5_gds_ms] * 1e-3}] \
+        cds5 [expr {[dict get $row m5_cds_ff] * 1e-15}] \
+        mim [expr {[dict get $row mim_unit_ff] * 1e-15}] \
+        rg [expr {[dict get $row rg_kohm] * 1e3}] \
+        crg [expr {[dict get $row rg_c_ff] * 1e-15}]]
+    foreach key {i4 gm4 ceiling i5 mim rg} {
+        if {[dict get $unit $key] <= 0} {
+            norma::fail "op gives the unit's $key as [dict get $unit $key]; it must be positive"
+        }
+    }
+    if {[dict get $unit gm4] / [dict get $unit i4] >= [dict get $unit ceiling]} {
+        norma::fail "op gives the M4 unit a g_m/I_D of [format %.2f [expr {[dict get $unit gm4] / [dict get $unit i4]}]] 1/V, at or above its weak-inversion ceiling of [format %.2f [dict get $unit ceiling]] 1/V"
+    }
+    return $unit
+}
+
+# The M4 unit at n4 units a side. Without a current, each unit keeps the
+# current op gave it. With one, the unit's g_m follows its current density by
+# the interpolation gm/I = ceiling * 2/(1 + sqrt(1 + 4 IC)), with IC
+# calibrated at op's own point, and every conductance of the matrix scales
+# with it while the capacitances stay.
+proc yneg::scaled {unit n4 current} {
+    set i0 [dict get $unit i4]
+    set gm0 [dict get $unit gm4]
+    set ceiling [dict get $unit ceiling]
+    if {$current eq ""} {
+        set current [expr {$n4 * $i0}]
+        set factor 1.0
+    } else {
+        set ratio [expr {$ceiling * $i0 / $gm0}]
+        set ic0 [expr {((2.0 * $ratio - 1.0) ** 2 - 1.0) / 4.0}]
+        set i [expr {$current / $n4}]
+        set ic [expr {$ic0 * $i / $i0}]
+        set gm [expr {$i * $ceiling * 2.0 / (1.0 + sqrt(1.0 + 4.0 * $ic))}]
+        set factor [expr {$gm / $gm0}]
+    }
+    set matrix {}
+    dict for {pair value} [dict get $unit matrix] {
+        lassign $value g c
+        dict set matrix $pair [list [expr {$g * $factor}] $c]
+    }
+    dict create current $current matrix $matrix gm [expr {$gm0 * $factor}]
+}
+
+# The cell at n4 M4 units and cs farad between the sources, with the M5 count
+# that carries the current, as the plain form and the nodal form take it.
+# source_ohm, the supply wiring above each M5 unit's source, degenerates M5 and
+# lowers the current by g_m5 R/(1 + (g_m5 + g_mb5) R), and the M4 unit follows
+# its lower current.
+proc yneg::cell {unit n4 cs current counts {source_ohm 0.0}} {
+    set nominal [expr {$current eq "" ? $n4 * [dict get $unit i4] : $current}]
+    set m4 [scaled $unit $n4 $current]
+    if {$source_ohm > 0} {
+        set gm5 [dict get $unit gm5]
+        set loss [expr {$gm5 * $source_ohm / (1.0 + ($gm5 + [dict get $unit gmb5]) * $source_ohm)}]
+        set m4 [scaled $unit $n4 [expr {$nominal * (1.0 - $loss)}]]
+    }
+    set n5 [expr {$nominal / [dict get $unit i5]}]
+    dict create \
+        gm4 [expr {$n4 * [dict get $m4 gm]}] \
+        m4 [eq::scale_matrix [dict get $m4 matrix] $n4] \
+        gds5 [expr {$n5 * [dict get $unit gds5]}] \
+        cds5 [expr {$n5 * [dict get $unit cds5]}] \
+        cs $cs \
+        cc [expr {[dict get $counts cc] * [dict get $unit mim]}] \
+        rg [expr {[dict get $counts rg] * [dict get $unit rg]}] \
+        crg [dict get $unit crg] \
+        n5 $n5 \
+        current [dict get $m4 current]
+}
+
+proc yneg::source_of {wiring} {
+    expr {[dict exists $wiring m5_source_ohm] ? [dict get $wiring m5_source_ohm] : 0.0}
+}
+
+proc yneg::plain {cell omega} {
+    eq::yneg_plain [dict get $cell gm4] [dict get $cell gds5] [dict get $cell cds5] [dict get $cell cs] $omega
+}
+
+proc yneg::nodal {cell wiring omega} {
+    eq::yneg_nodal [dict filter $cell key m4 gds5 cds5 cs cc rg crg] [dict remove $wiring m5_source_ohm] $omega
+}
+
+# Inversion
+
+# Closed-form start from the plain form with g_ds5 = 0: x = G/(wC) = w/w_t,
+# C = -2 C_neg (1 + x^2), g_m4 = w C / x. Returns {g_m4 C}.
+proc yneg::closed_form {target omega} {
+    lassign $target gneg cneg
+    if {$gneg >= 0 || $cneg >= 0} {
+        norma::fail "no physical solution: the target G_neg = [format %.4g [expr {$gneg * 1e3}]] mS, C_neg = [format %.4g [expr {$cneg * 1e15}]] fF needs both negative"
+    }
+    set x [expr {$gneg / ($omega * $cneg)}]
+    set c [expr {-2.0 * $cneg * (1.0 + $x * $x)}]
+    list [expr {$omega * $c / $x}] $c
+}
+
+# Damped Newton iteration on {n4 cs} until the model meets the target; form
+# is plain or nodal. Each step is halved until the error falls. Returns the
+# converged {n4 cs steps}; a run that has not converged in its step count fails.
+proc yneg::newton {form target start unit current counts wiring omega} {
+    variable steps
+    variable tolerance
+    lassign $target gt ct
+    lassign $start n4 cs
+    set error [mismatch $form $target $n4 $cs $unit $current $counts $wiring $omega]
+    for {set step 1} {$step <= $steps} {incr step} {
+        if {[lindex $error 0] < $tolerance} {
+            return [list $n4 $cs [expr {$step - 1}]]
+        }
+        lassign $error size rg rc
+        # Jacobian by differences, relative to each unknown
+        set dn [expr {1e-6 * $n4}]
+        set dc [expr {1e-6 * abs($cs) + 1e-18}]
+        lassign [mismatch $form $target [expr {$n4 + $dn}] $cs $unit $current $counts $wiring $omega] - rg_n rc_n
+        lassign [mismatch $form $target $n4 [expr {$cs + $dc}] $unit $current $counts $wiring $omega] - rg_c rc_c
+        set a [expr {($rg_n - $rg) / $dn}]
+        set b [expr {($rg_c - $rg) / $dc}]
+        set c [expr {($rc_n - $rc) / $dn}]
+        set d [expr {($rc_c - $rc) / $dc}]
+        set det [expr {$a * $d - $b * $c}]
+        if {$det == 0} {
+            norma::fail "the $form-form Newton iteration met a singular Jacobian at step $step"
+        }
+        set step_n [expr {-($d * $rg - $b * $rc) / $det}]
+        set step_c [expr {-($a * $rc - $c * $rg) / $det}]
+        set damping 1.0
+        while 1 {
+            set n_next [expr {$n4 + $damping * $step_n}]
+            set c_next [expr {$cs + $damping * $step_c}]
+            if {$n_next > 0} {
+                set next [mismatch $form $target $n_next $c_next $unit $current $counts $wiring $omega]
+                if {[lindex $next 0] < $size} {
+                    break
+                }
+            }
+            set damping [expr {$damping / 2.0}]
+            if {$damping < 1e-6} {
+                norma::fail "the $form-form Newton iteration stalled at step $step with an error of [format %.3g $size]"
+            }
+        }
+        set n4 $n_next
+        set cs $c_next
+        set error $next
+    }
+    if {[lindex $error 0] < $tolerance} {
+        return [list $n4 $cs $steps]
+    }
+    norma::fail "the $form-form Newton iteration has not converged in $steps steps (error [format %.3g [lindex $error 0]])"
+}
+
+# Error of the model against the target, each part relative to its target,
+# as {largest g_part c_part}
+proc yneg::mismatch {form target n4 cs unit current counts wiring omega} {
+    lassign $target gt ct
+    set cell [cell $unit $n4 $cs $current $counts [expr {$form eq "nodal" ? [source_of $wiring] : 0.0}]]
+    if {$form eq "plain"} {
+        lassign [plain $cell $omega] g c
+    } else {
+        lassign [nodal $cell $wiring $omega] g c
+    }
+    set rg [expr {($g - $gt) / abs($gt)}]
+    set rc [expr {($c - $ct) / abs($ct)}]
+    list [expr {max(abs($rg), abs($rc))}] $rg $rc
+}
+
+# Both forms inverted for a target. Returns a dict with the plain and nodal
+# solutions, each {n4 cs steps}; a solution with C_s at or below zero, or
+# with g_m4/I above the unit's weak-inversion ceiling, fails.
+proc yneg::invert {target unit current counts wiring omega} {
+    lassign [closed_form $target $omega] gm4 c
+    if {$current ne ""} {
+        set need [expr {$gm4 / $current}]
+        if {$need >= [dict get $unit ceiling]} {
+            norma::fail "no physical solution: g_m4/I of [format %.2f $need] 1/V is above the M4 unit's weak-inversion ceiling of [format %.2f [dict get $unit ceiling]] 1/V"
+        }
+        # the unit count whose interpolated g_m gives gm4 at this current
+        set n4 [count_for $unit $gm4 $current]
+    } else {
+        set n4 [expr {$gm4 / [dict get $unit gm4]}]
+    }
+    set start_cell [cell $unit $n4 0.0 $current $counts]
+    set cs [expr {($c - [dict get $start_cell cds5]) / 2.0}]
+    set result {}
+    set plain [newton plain $target [list $n4 $cs] $unit $current $counts $wiring $omega]
+    physical plain $plain $unit $current $counts
+    set nodal [newton nodal $target [lrange $plain 0 1] $unit $current $counts $wiring $omega]
+    physical nodal $nodal $unit $current $counts
+    dict create plain $plain nodal $nodal
+}
+
+# The even counts on either side of a count, at least 2
+proc yneg::even_neighbours {count} {
+    set low [expr {max(2, 2 * int(floor($count / 2.0)))}]
+    lsort -unique -integer [list $low [expr {max(2, 2 * int(ceil($count / 2.0)))}]]
+}
+
+proc yneg::count_for {unit gm4 current} {
+    # gm4 = current * ceiling * 2/(1 + sqrt(1 + 4 IC)); IC = IC0 i/i0
+    set ceiling [dict get $unit ceiling]
+    set i0 [dict get $unit i4]
+    set ratio [expr {$ceiling * $i0 / [dict get $unit gm4]}]
+    set ic0 [expr {((2.0 * $ratio - 1.0) ** 2 - 1.0) / 4.0}]
+    set root [expr {2.0 * $current * $ceiling / $gm4 - 1.0}]
+    set ic [expr {($root * $root - 1.0) / 4.0}]
+    expr {$ic0 * $current / ($i0 * $ic)}
+}
+
+proc yneg::physical {form solution unit current counts} {
+    lassign $solution n4 cs
+    if {$cs <= 0} {
+        norma::fail "no physical solution: the $form form needs C_s of [format %.4g [expr {$cs * 1e15}]] fF, at or below zero"
+    }
+    set m4 [scaled $unit $n4 $current]
+    set ratio [expr {[dict get $m4 gm] * $n4 / [dict get $m4 current]}]
+    if {$ratio >= [dict get $unit ceiling]} {
+        norma::fail "no physical solution: the $form form needs g_m4/I of [format %.2f $ratio] 1/V, at or above the unit's weak-inversion ceiling of [format %.2f [dict get $unit ceiling]] 1/V"
+    }
+}
+
+# Targets
+
+# The op row of a condition, from the CSV
+proc yneg::op_row {csv corner temp vdd lo} {
+    set lines [split [string trim [norma::read_file $csv]] \n]
+    set header [split [lindex $lines 0] ,]
+    foreach line [lrange $lines 1 end] {
+        set values [split $line ,]
+        if {[llength $values] != [llength $header]} {
+            norma::fail "$csv: a row has [llength $values] fields for [llength $header] columns"
+        }
+        set row {}
+        foreach name $header value $values {
+            dict set row $name $value
+        }
+        foreach key {corner vdd temp lo} {
+            if {![dict exists $row $key]} {
+                norma::fail "$csv has no column '$key'"
+            }
+        }
+        if {[dict get $row corner] eq $corner && [dict get $row lo] eq $lo
+                && [string is double -strict [dict get $row temp]] && [dict get $row temp] == $temp
+                && [string is double -strict [dict get $row vdd]] && [dict get $row vdd] == $vdd} {
+            foreach name [concat [op::figure_names] {m4_margin_v m5_margin_v}] {
+                if {![dict exists $row $name]} {
+                    norma::fail "$csv has no column '$name'"
+                }
+                if {![string is double -strict [dict get $row $name]] || [dict get $row $name] ne [string trim [dict get $row $name]]} {
+                    norma::fail "$csv: $name is '[dict get $row $name]' at $corner, $temp C, $vdd V, not a number"
+                }
+            }
+            return $row
+        }
+    }
+    norma::fail "$csv has no row at $corner, $temp C, $vdd V, LO at the $lo"
+}
+
+# (18): complete IM3 cancellation at the LO peak. With D = g_m1 + g_ds3 +
+# 2G_neg and C_neg = -C_tail/2, (15) is zero where
+#   g_m1 P3(-g_m3/D) + (D - g_m1) (g_m3/D)^3 P1 = 0,
+# P3 and P1 being the third-order Taylor polynomials of M3 and M1 along the
+# ratio of drain to gate swing that (16) and (17) give. The root is searched
+# in the partial-cancellation range 0 < D <= g_m1. Returns {G_neg C_neg}.
+proc yneg::im3_target {row steps} {
+    set gm1 [expr {[dict get $row m1_gm_ms] * 1e-3}]
+    set gm3 [expr {[dict get $row m3_gm_ms] * 1e-3}]
+    set gds3 [expr {[dict get $row m3_gds_ms] * 1e-3}]
+    set ctail [expr {[dict get $row c_tail_ff] * 1e-15}]
+    # R_L of one output from its drop and half the loads' current
+    set rl [expr {([dict get $row vdd] - [dict get $row v_if_v]) / ([dict get $row i_loads_ma] * 1e-3 / 2.0)}]
+    set m3 [lmap k {k30 k21 k12 k03} {dict get $row m3_$k}]
+    set m1 [lmap k {k30 k21 k12 k03} {dict get $row m1_$k}]
+    set d [eq::im3_root $gm1 $gm3 $rl $m3 $m1 $steps]
+    list [expr {($d - $gm1 - $gds3) / 2.0}] [expr {-$ctail / 2.0}]
+}
+
+proc yneg::flicker_target {row alpha} {
+    eq::flicker_target \
+        [expr {[dict get $row m1_gm_ms] * 1e-3}] \
+        [expr {[dict get $row m3_gds_ms] * 1e-3}] \
+        [expr {[dict get $row c_tail_ff] * 1e-15}] $alpha
+}
+
+# The command
+
+proc yneg {args} {
+    set default_extracted [file join $norma::root build extracted norma_yneg.spice]
+    set options [norma::options $args [list goal "" flo 0.9e9 corner tt temp 27 vdd 1.8 alpha 0.2 \
+        current "" extracted $default_extracted csv [file join $norma::root build op op.csv]]]
+    set goal [dict get $options goal]
+    if {$goal ni {im3 flicker}} {
+        norma::fail "-goal must be im3 or flicker, not '$goal'"
+    }
+    set corner [dict get $options corner]
+    norma::check_corners [list $corner]
+    if {[llength $corner] != 1} {
+        norma::fail "-corner takes one corner"
+    }
+    set temp [norma::check_temps [dict get $options temp]]
+    set vdd [norma::check_vdds [dict get $options vdd]]
+    if {[llength $temp] != 1 || [llength $vdd] != 1} {
+        norma::fail "-temp and -vdd take one value each"
+    }
+    set flo [dict get $options flo]
+    norma::check_numbers -flo "LO frequency" [list $flo] 1e6 100e9 Hz
+    set alpha [dict get $options alpha]
+    norma::check_numbers -alpha "rise and fall fraction" [list $alpha] 0.001 0.333 ""
+    set current [dict get $options current]
+    if {$current ne ""} {
+        norma::check_numbers -current "Yneg current" [list $current] 0.01 5 mA
+        set current [expr {$current * 1e-3}]
+    }
+    set omega [expr {2.0 * acos(-1) * $flo}]
+
+    # op figures, run again when missing or older than the sizes
+    set csv [yneg::op_csv [file normalize [dict get $options csv]] $corner $temp $vdd]
+    set row_cross [yneg::op_row $csv $corner $temp $vdd cross]
+    set row_peak [yneg::op_row $csv $corner $temp $vdd peak]
+
+    # wiring of the extracted cell, or none
+    set extracted [dict get $options extracted]
+    if {$extracted in {"" none}} {
+        set wiring {}
+        set wiring_from "none (schematic)"
+    } else {
+        if {$extracted eq $default_extracted} {
+            yneg::extract $extracted
+        }
+        set wiring [yneg::lump $extracted]
+        set wiring_from $extracted
+    }
+
+    # target
+    if {$goal eq "flicker"} {
+        set row $row_cross
+        set target [yneg::flicker_target $row $alpha]
+        set equation "(9), alpha = $alpha, LO at the crossing"
+    } else {
+        set row $row_peak
+        set target [yneg::im3_target $row $yneg::scan]
+        set equation "(18), LO at the peak"
+    }
+    set unit [yneg::unit $row_cross]
+    if {[catch {sizes::load [file join $norma::root design sizes.tcl]; sizes::yneg} present]} {
+        norma::fail $present
+    }
+    set counts [dict create cc [dict get $present cc] rg [dict get $present rg]]
+    set solution [yneg::invert $target $unit $current $counts $wiring $omega]
+    puts [yneg::report $goal $equation $corner $temp $vdd $flo $row $target $unit $current $counts $wiring $wiring_from $solution $present $omega]
+}
+
+# The extracted cell, extracted again by signoff when missing or older than
+# its layout
+proc yneg::extract {path} {
+    set gds [file join $norma::root build gds norma_yneg.gds]
+    if {![file exists $gds]} {
+        norma::fail "$gds is missing; build the layout with make, or give -extracted none"
+    }
+    if {[file exists $path] && [file mtime $path] >= [file mtime $gds]} {
+        return
+    }
+    norma::run signoff extract $norma::config_file norma_yneg
+    if {![file exists $path]} {
+        norma::fail "signoff extract did not write $path"
+    }
+}
+
+# The op CSV to read, op being run at the condition when the CSV is missing,
+# older than the sizes or without the condition
+proc yneg::op_csv {csv corner temp vdd} {
+    set top [file join [file dirname $csv] yneg]
+    foreach candidate [list $csv [file join $top op.csv]] {
+        if {[usable $candidate $corner $temp $vdd]} {
+            return $candidate
+        }
+    }
+    puts "running op at $corner, $temp C, $vdd V in $top"
+    set rows [op::grid [list $corner] [list $temp] [list $vdd] $top [op::jobs]]
+    op::csv $rows [file join $top op.csv]
+    return [file join $top op.csv]
+}
+
+proc yneg::usable {csv corner temp vdd} {
+    if {![file exists $csv]} {
+        return 0
+    }
+    foreach source [list [file join $norma::root design sizes.tcl] [file join $norma::root lib sizes.tcl] \
+            [file join $norma::root lib op.tcl] [file join $norma::root benches op_standins.sp]] {
+        if {[file mtime $source] > [file mtime $csv]} {
+            return 0
+        }
+    }
+    expr {![catch {op_row $csv $corner $temp $vdd cross; op_row $csv $corner $temp $vdd peak}]}
+}
+
+proc yneg::report {goal equation corner temp vdd flo row target unit current counts wiring wiring_from solution present omega} {
+    lassign $target gt ct
+    set text "yneg -goal $goal at $corner, $temp C, $vdd V, f_LO = [format %g $flo] Hz\n"
+    append text "target from $equation\n"
+    append text [format "  %-40s %10.4f mS\n" "G_neg" [expr {$gt * 1e3}]]
+    append text [format "  %-40s %10.2f fF\n" "C_neg (-C_tail/2)" [expr {$ct * 1e15}]]
+    append text "wiring: $wiring_from\n"
+    if {[llength $wiring]} {
+        append text [format "  %-6s %14s %14s %14s\n" net "R to M4 (ohm)" "C to supplies" "C to signals"]
+        dict for {net figures} [wiring_summary $wiring] {
+            lassign $figures ohm ground coupling
+            set ohm [expr {[string is double -strict $ohm] ? [format %.1f $ohm] : $ohm}]
+            append text [format "  %-6s %14s %11.2f fF %11.2f fF\n" $net $ohm [expr {$ground * 1e15}] [expr {$coupling * 1e15}]]
+        }
+        dict for {net conductances} [dict get $wiring tails] {
+            lassign $conductances - pin device
+            append text "  $net: Cc plates on a node of their own, pin to plates [resistance_text $pin], M4 end to plates [resistance_text $device]\n"
+        }
+    }
+    append text "\n"
+    set mim [dict get $unit mim]
+    set header [format "%-36s %12s %12s %12s" "" "present" "plain form" "nodal form"]
+    append text $header\n
+    set cells {}
+    set n5_present [dict get $present m5]
+    set current_present [expr {$n5_present * [dict get $unit i5]}]
+    lappend cells present [cell $unit [dict get $present m4] [expr {[dict get $present cs] * $mim}] "" $counts]
+    foreach form {plain nodal} {
+        lassign [dict get $solution $form] n4 cs steps
+        lappend cells $form [cell $unit $n4 $cs $current $counts]
+    }
+    # counts: continuous, then rounded (M4 and M5 even, Cs in even units)
+    set columns {}
+    foreach {name cell} $cells {
+        if {$name eq "present"} {
+            lappend columns [list [dict get $present m4] [dict get $present cs] [dict get $present m5] \
+                [expr {[dict get $cell current] * 1e3}]]
+        } else {
+            lassign [dict get $solution $name] n4 cs
+            lappend columns [list $n4 [expr {$cs / $mim}] [dict get $cell n5] [expr {[dict get $cell current] * 1e3}]]
+        }
+    }
+    foreach {label index format} {
+        "M4 units a side" 0 %12.2f "Cs units (leaf_mim)" 1 %12.2f "M5 units a side" 2 %12.2f "Yneg current a side (mA)" 3 %12.4f
+    } {
+        set line [format "%-36s" $label]
+        foreach column $columns {
+            append line " [format $format [lindex $column $index]]"
+        }
+        append text $line\n
+    }
+    set reference [expr {[dict get $unit i5] * 1e6}]
+    append text [format "%-36s %12.2f uA a unit of M5 (the mirror's reference)\n" "M5 unit current" $reference]
+    set line [format "%-36s" "Newton steps"]
+    append line [format " %12s" -]
+    foreach form {plain nodal} {
+        append line [format " %12d" [lindex [dict get $solution $form] 2]]
+    }
+    append text $line\n\n
+
+    # the nodal form's sizes rounded to even counts, the pair of neighbours
+    # nearest the target
+    lassign [dict get $solution nodal] n4 cs
+    set best {}
+    foreach n4_even [even_neighbours $n4] {
+        foreach cs_even [even_neighbours [expr {$cs / $mim}]] {
+            set trial [cell $unit $n4_even [expr {$cs_even * $mim}] $current $counts [source_of $wiring]]
+            lassign [nodal $trial $wiring $omega] g c
+            set distance [expr {max(abs($g - $gt) / abs($gt), abs($c - $ct) / abs($ct))}]
+            if {![llength $best] || $distance < [lindex $best 0]} {
+                set best [list $distance $n4_even $cs_even $trial]
+            }
+        }
+    }
+    lassign $best - n4_even cs_even rounded
+    set n5_even [expr {max(2, 2 * round([dict get $rounded n5] / 2.0))}]
+    append text "sizes for norma_yneg (nodal form, rounded to even counts)\n"
+    append text [format "  %-34s %6d   (now %d)\n" "M4 units a side" $n4_even [dict get $present m4]]
+    append text [format "  %-34s %6d   (now %d)\n" "Cs units" $cs_even [dict get $present cs]]
+    append text [format "  %-34s %6d   (now %d)\n" "M5 units a side" $n5_even $n5_present]
+    append text [format "  %-34s %8.4f mA (now %.4f mA)\n" "Yneg current a side" [expr {$n5_even * [dict get $unit i5] * 1e3}] [expr {$current_present * 1e3}]]
+    append text [format "  %-34s %8.1f %%\n" "share of the M3 current a side" [expr {100.0 * $n5_even * [dict get $unit i5] * 1e3 / [dict get $row i_m3_ma]}]]
+    append text "\n"
+    set present_cell [cell $unit [dict get $present m4] [expr {[dict get $present cs] * $mim}] "" $counts [source_of $wiring]]
+    set rounded_plain [cell $unit $n4_even [expr {$cs_even * $mim}] $current $counts]
+    append text [format "%-36s %12s %12s %12s %12s\n" "predicted at" "G_dm (mS)" "C_dm (fF)" "G_cm (mS)" "C_cm (fF)"]
+    foreach {label cell} [list "present sizes, plain form" [lindex $cells 1] "present sizes, nodal form" $present_cell \
+            "rounded sizes, plain form" $rounded_plain "rounded sizes, nodal form" $rounded] {
+        if {[string match *plain* $label]} {
+            lassign [plain $cell $omega] g c
+            append text [format "%-36s %12.4f %12.2f %12s %12s\n" $label [expr {$g * 1e3}] [expr {$c * 1e15}] - -]
+        } else {
+            lassign [nodal $cell $wiring $omega] g c gcm ccm
+            append text [format "%-36s %12.4f %12.2f %12.4f %12.2f\n" $label [expr {$g * 1e3}] [expr {$c * 1e15}] [expr {$gcm * 1e3}] [expr {$ccm * 1e15}]]
+        }
+    }
+    return $text
+}

@@ -1,0 +1,161 @@
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+
+source [file join $::root lib common.tcl]
+source [file join $::root lib yneg.tcl]
+sizes::load [file join $::root design sizes.tcl]
+
+proc refusal {pattern args} {
+    lassign [norma_run {*}$args] code output
+    list $code [string match $pattern $output] [string match {*internal error*} $output]
+}
+
+# op at tt, 27 C, 1.8 V, once for the file
+set op_dir [scratch_dir yneg_op]
+set op_csv [file join $op_dir op.csv]
+op::csv [op::grid tt 27 1.8 $op_dir 2] $op_csv
+set row [yneg::op_row $op_csv tt 27 1.8 cross]
+set unit [yneg::unit $row]
+set present [sizes::yneg]
+set counts [dict create cc [dict get $present cc] rg [dict get $present rg]]
+set cell [yneg::cell $unit [dict get $present m4] [expr {[dict get $present cs] * [dict get $unit mim]}] "" $counts]
+
+# The admittance deck at another frequency, on the schematic cell
+proc probe_at {frequency} {
+    set dir [scratch_dir yneg_probe_$frequency]
+    set deck [file join $dir admittance.sp]
+    set fd [open $deck w]
+    puts -nonewline $fd [string map [list 0.9e9 $frequency] [norma::read_file [file join $::root benches admittance.sp]]]
+    close $fd
+    run_deck $deck netlist/norma_yneg.spice
+}
+
+proc error_of {model probe} {
+    expr {abs($model - $probe) / abs($probe)}
+}
+
+# Model against probe
+
+# At tt on the schematic the nodal form came within 0.1% (G) and 0.4% (C) of
+# the probe at both frequencies when this test was written; the bounds
+# catch a factor of 2, a flipped sign and a lost term of the size of g_ds4.
+foreach frequency {0.9e9 0.45e9} {
+    test yneg-probe-$frequency "the nodal form against a schematic AC probe at $frequency Hz" -body {
+        set probe [probe_at $frequency]
+        set omega [expr {2 * acos(-1) * $frequency}]
+        lassign [yneg::nodal $cell {} $omega] g c gcm ccm
+        list [expr {[error_of [expr {$g * 1e3}] [dict get $probe g_neg_ms]] < 0.02}] \
+            [expr {[error_of [expr {$c * 1e15}] [dict get $probe c_neg_ff]] < 0.05}] \
+            [expr {[error_of [expr {$ccm * 1e15}] [dict get $probe c_cm_ff]] < 0.10}]
+    } -result {1 1 1}
+
+    # The plain form lacks g_ds4, g_mb4, C_gs4, C_gd4, the junctions and the Cc
+    # path, and the design review found it 30% off in G and twice off in C (F2).
+    # Here it gave -1.59 mS and -78 fF at 0.9 GHz against -1.21 mS and -26 fF,
+    # and -1.31 mS and -256 fF at 0.45 GHz against -0.95 mS and -171 fF. The
+    # test holds that gap, so that a plain form quietly standing in for the
+    # nodal one is seen.
+    test yneg-plain-$frequency "the plain form against the same probe at $frequency Hz" -body {
+        set probe [probe_at $frequency]
+        set omega [expr {2 * acos(-1) * $frequency}]
+        lassign [yneg::plain $cell $omega] g c
+        list [expr {[error_of [expr {$g * 1e3}] [dict get $probe g_neg_ms]] > 0.15}] \
+            [expr {[error_of [expr {$c * 1e15}] [dict get $probe c_neg_ff]] > 0.3}]
+    } -result {1 1}
+}
+
+# The op CSV
+
+proc csv_variant {name map} {
+    set path [file join [scratch_dir yneg_csv] $name.csv]
+    set fd [open $path w]
+    puts -nonewline $fd [string map $map [norma::read_file $::op_csv]]
+    close $fd
+    return $path
+}
+
+test yneg-csv-1 {a condition that the CSV does not hold, a garbled figure and a short row each fail} -body {
+    set first [lindex [split [norma::read_file $op_csv] \n] 1]
+    set value [lindex [split $first ,] 40]
+    list \
+        [catch {yneg::op_row $op_csv tt 125 1.8 cross} message] [string match {*no row at tt, 125 C, 1.8 V*} $message] \
+        [catch {yneg::op_row [csv_variant garbled [list ,$value, ,${value}x,]] tt 27 1.8 cross} message] \
+        [string match {*not a number*} $message] \
+        [catch {yneg::op_row [csv_variant short [list ,$value, ,]] tt 27 1.8 cross} message] \
+        [string match {*fields for*} $message]
+} -result {1 1 1 1 1 1}
+
+# The command
+
+test yneg-command-1 {-goal flicker on the schematic prints the target, both forms and the sizes} -body {
+    lassign [norma_run yneg -goal flicker -flo 0.9e9 -extracted none -csv $op_csv] code output
+    list $code [string match {*target from (9), alpha = 0.2*} $output] \
+        [regexp {M4 units a side\s+12\.00\s+[0-9.]+\s+[0-9.]+} $output] \
+        [string match {*sizes for norma_yneg*} $output] [string match {*M5 unit current*} $output] \
+        [string match {*rounded sizes, nodal form*} $output]
+} -result {0 1 1 1 1 1}
+
+test yneg-command-2 {-goal im3 takes (18) at the LO peak} -body {
+    lassign [norma_run yneg -goal im3 -flo 0.9e9 -extracted none -csv $op_csv] code output
+    list $code [string match {*target from (18), LO at the peak*} $output] [string match {*sizes for norma_yneg*} $output]
+} -result {0 1 1}
+
+test yneg-command-3 {bad options each fail with exit 1 and a plain message} -body {
+    list \
+        [refusal {*-goal must be im3 or flicker*} yneg -goal noise] \
+        [refusal {*unknown corner 'nokit'*} yneg -goal im3 -corner nokit -csv $op_csv] \
+        [refusal {*temperature '130' is outside*} yneg -goal im3 -temp 130 -csv $op_csv] \
+        [refusal {*LO frequency '9e9x' is not a decimal number*} yneg -goal im3 -flo 9e9x -csv $op_csv] \
+        [refusal {*rise and fall fraction '0.4' is outside*} yneg -goal flicker -alpha 0.4 -csv $op_csv] \
+        [refusal {*unknown option '-goals'*} yneg -goals im3]
+} -result {{1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0}}
+
+test yneg-command-4 {a missing extracted netlist and an unreachable current each fail with exit 1} -body {
+    list \
+        [refusal {*can't read *nowhere.spice*} yneg -goal im3 -extracted [file join $op_dir nowhere.spice] -csv $op_csv] \
+        [refusal {*no physical solution: g_m4/I *above the M4 unit's weak-inversion ceiling*} yneg -goal flicker -current 0.05 -extracted none -csv $op_csv]
+} -result {{1 1 0} {1 1 0}}
+
+# The admittance bench's post step, run as signoff runs it
+
+proc post_run {dir args} {
+    set environment [list SIGNOFF_DIR=$dir SIGNOFF_CORNER=tt SIGNOFF_TEMP=27 SIGNOFF_VDD=1.8 \
+        SIGNOFF_RES=typ SIGNOFF_CAP=typ SIGNOFF_NETLIST=[file join $::root netlist norma_yneg.spice]]
+    foreach setting $args {
+        set name [lindex [split $setting =] 0]
+        set environment [lsearch -all -inline -not -glob $environment $name=*]
+        if {[string match *= $setting]} {
+            continue
+        }
+        lappend environment $setting
+    }
+    set status [catch {exec env -u SIGNOFF_DIR {*}$environment [info nameofexecutable] \
+        [file join $::root benches admittance_model.tcl] 2>@1} output options]
+    set code 0
+    if {$status} {
+        set code [expr {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : -1}]
+    }
+    list $code $output
+}
+
+set post_dir [scratch_dir yneg_post]
+set fd [open [file join $post_dir run.log] w]
+puts $fd "g_neg_ms = -1.20658e+00\nc_neg_ff = -2.64216e+01\ng_cm_ms = 1.603382e-01\nc_cm_ff = 1.022580e+02"
+close $fd
+
+test yneg-post-1 {the post step prints the model, the plain form and both errors} -body {
+    lassign [post_run $post_dir] code output
+    list $code [regexp -line {^g_neg_error_pct = [0-9.e+-]+$} $output] [regexp -line {^c_neg_error_pct = [0-9.e+-]+$} $output] \
+        [regexp -line {^model_c_neg_ff = [0-9.e+-]+$} $output] [regexp -line {^plain_g_neg_ms = [0-9.e+-]+$} $output]
+} -result {0 1 1 1 1}
+
+test yneg-post-2 {a run without its folder, with another resistor corner or without its log fails} -body {
+    set empty [scratch_dir yneg_post_empty]
+    list \
+        [lindex [post_run $post_dir SIGNOFF_DIR=] 0] \
+        [lindex [post_run $post_dir SIGNOFF_RES=high] 0] \
+        [lindex [post_run $empty] 0]
+} -result {1 1 1}
+
+cleanupTests
