@@ -21,9 +21,10 @@ The project needs ngspice, Magic, netgen, KLayout, Tcl 8.6 and the sky130A kit u
 | Command | Work |
 | --- | --- |
 | `tclsh norma.tcl op -corners "tt ss" -temps "-40 27 125" -vdd "1.6 1.8"` | operating point of the core and the Yneg cell at each corner, temperature, supply and LO state, one ngspice process a corner (`NORMA_JOBS` side by side, default the core count); prints a table a corner, the worst headroom figures and writes `build/op/op.csv` (`-csv FILE` elsewhere, with the run folders beside it) |
+| `tclsh norma.tcl yneg -goal im3 -flo 0.9e9` | the Yneg target of (18) (`-goal flicker`: (9), with `-alpha`) from the `op` figures at `-corner`, `-temp` and `-vdd` (default tt, 27 C, 1.8 V), inverted through the plain form and the nodal form with the wiring of the extracted cell (`-extracted FILE`, default `build/extracted/norma_yneg.spice`, or `none`); prints the M4, Cs and M5 counts and the current beside the present ones, and both forms' Y_dm. `-current` holds the Yneg current (mA a side) |
 | `tclsh norma.tcl tile yneg` | builds the layouts, then runs DRC, LVS and extraction |
 | `tclsh norma.tcl bench admittance -corners "tt ss"` | runs one bench through `signoff sim` at the given corners (`-schematic 1` for the schematic) |
 
-The commands `yneg`, `mc` and `views` are not built yet.
+The commands `mc` and `views` are not built yet. `yneg` runs `op` at its condition when `build/op/op.csv` is missing, older than the sizes or without that condition. The extracted netlist comes from `signoff extract signoff/norma_mixer.toml norma_yneg`.
 
 `tclsh benches/op_benchmark.tcl` times `op` over the five corners and three temperatures against one ngspice process a condition that loads `.lib sky130.lib.spice`.
