@@ -417,7 +417,9 @@ proc yneg::lump {path} {
         if {$net in {ta tb} && [llength $other] && ![overlap $other [concat $hub $device]]} {
             lassign [solve_groups $net $net_edges [list $hub $device $other]] matrix potentials
             set conductances [list [expr {-[lindex $matrix 0 1]}] [expr {-[lindex $matrix 0 2]}] [expr {-[lindex $matrix 1 2]}]]
-            dict set tails $net [lmap g $conductances {expr {max(0.0, $g)}}]
+            # a branch that only rounding gives is no branch
+            set largest [tcl::mathfunc::max {*}$conductances]
+            dict set tails $net [lmap g $conductances {expr {$g > 1e-9 * $largest ? $g : 0.0}}]
             dict set layout $net [list [list $net $net.d $net.cc] $potentials]
             continue
         }
