@@ -29,7 +29,7 @@ Every device is a repeated leaf unit, and all counts live in `design/sizes.tcl`:
 
 ## First sizes
 
-The first sizes come from the derived form of (19), Y_neg = -(g_m4/2)·Y_s/(g_m4 + Y_s) with Y_s = g_ds5 + jω(C_ds5 + 2C_s), and from (9). The sizing command `yneg` will replace them once `op` gives the operating point of the real core. Until then the mixer figures below are estimates at tt, 27 C, 1.8 V and the LO crossing, taken from single-finger ngspice operating points of `nfet_01v8` and `pfet_01v8` at the planned bias (4 um fingers, scaled by the unit count).
+The first sizes come from the derived form of (19), Y_neg = -(g_m4/2)·Y_s/(g_m4 + Y_s) with Y_s = g_ds5 + jω(C_ds5 + 2C_s), and from (9). The sizing command `yneg` now computes what the cell should become from the `op` figures of the real core (see "Sizing the cell with `yneg`" below), and the redraw of the cell follows it. The mixer figures below are the first estimates at tt, 27 C, 1.8 V and the LO crossing, taken from single-finger ngspice operating points of `nfet_01v8` and `pfet_01v8` at the planned bias (4 um fingers, scaled by the unit count).
 
 The full flicker cancellation of (9) at α = 0.2 asks for G_neg = -3.2 mS. The cell would need about 0.8 mA a side for that, twice what the current budget gives it, so we size for partial cancellation at 0.4 mA a side and keep C_neg at -C_tail/2. With g_m4 fixed by the current, (19) with g_ds5 = 0 is a quadratic in C = C_ds5 + 2C_s:
 
@@ -96,7 +96,7 @@ The schematic run below, `signoff sim signoff/norma_mixer.toml admittance --sche
 
 At tt the element between the tails, Y_float = Y_dm - Y_cm/2, is -1.287 mS and -77.6 fF. The cell's grounded parasitics give back 51 fF of it in Y_dm.
 
-Against the plain form at the chosen sizes (-1.65 mS, -84 fF) the schematic gives 27% less conductance and a third of the capacitance. This is the gap that the design review found (F2). The short pMOS has g_ds4 at about 13% of g_m4, and C_gs4, C_gd4 and the M4 drain junctions add positive capacitance at the tails, which the plain form leaves out. The second model form with those terms, and the sizing command that inverts it, are the next step. The admittance rows of the specification compare that second form with the extracted cell, so they stay on the pending list until it exists.
+Against the plain form at the chosen sizes (-1.65 mS, -84 fF) the schematic gives 27% less conductance and a third of the capacitance. This is the gap that the design review found (F2). The short pMOS has g_ds4 at about 13% of g_m4, and C_gs4, C_gd4 and the M4 drain junctions add positive capacitance at the tails, which the plain form leaves out. The second model form, described under "Sizing the cell with `yneg`", carries those terms and comes within 0.2% of this probe at every corner.
 
 ## Layout
 
@@ -145,7 +145,7 @@ At tt the schematic gives -1.207 mS and -26.4 fF for Y_dm. The extracted conduct
 
 About 8.6 fF is wire and contact resistance and about 25 fF is capacitance that the schematic does not have. Most of the resistance is inside the M4 unit. Magic puts the gate terminal at the middle of the 4 um finger, which gives about 640 ohm of poly per unit, and the single column of diffusion contacts gives about 53 ohm on source and drain. The gate node is the most sensitive one, because it reaches the opposite tail through Cc. Each fF from a gate to the other gate or to its own tail costs about 1.1 fF of C_neg, and each fF from a gate to a supply about 0.3 fF. These figures come from single-unit extractions and perturbed copies of the extracted netlist, run outside the sign-off.
 
-The sizing command must therefore size against the extracted cell and not the schematic. A multi-finger M4 unit with two contact columns would cut the unit resistance, and a larger Cs or g_m4 would make the parasitics a smaller share of C_neg. Both change the unit that `op` characterises, so they are left to the sizing step.
+The sizing command therefore sizes against the extracted cell and not the schematic. A multi-finger M4 unit with two contact columns would cut the unit resistance, and a larger Cs or g_m4 would make the parasitics a smaller share of C_neg. Both change the unit that `op` characterises, so they are left to the redraw.
 
 ## The Gilbert core
 
@@ -275,19 +275,103 @@ Every device is saturated at both vertices and both LO states, so `op` reports t
 
 The figures at tt agree exactly between the runs, and those of the included models at every corner. The ratio of 26.5 meets the aim of 20, but most of it is the `.lib` load, because ngspice reads the include files of every section of `sky130.lib.spice` for one `.lib` line (an strace of a small deck showed each model file opened 19 times). With the same model load, one process a corner is 2.7 times faster than one a condition. An earlier run of the benchmark, made while our tests ran beside it, gave a ratio of 17.4, so the figure depends on a quiet machine. A corner's deck alone takes 0.7 to 0.95 s, of which 0.2 s is the model load. Most of the rest is circuit setup. Taking the two load resistors out of the ss deck saved 0.23 s and taking the two gate resistors of the Yneg cell out saved 0.17 s, because each instance of the kit's resistor subcircuits builds models of its own.
 
+## Sizing the cell with `yneg`
+
+`tclsh norma.tcl yneg -goal im3 -flo 0.9e9` takes the `op` figures at one condition (tt, 27 C, 1.8 V unless `-corner`, `-temp` and `-vdd` say otherwise) and computes the Y_neg target. With `-goal im3` the target is (18) at the LO peak, where the on switch carries the whole side current. With `-goal flicker` it is (9) at the LO crossing, with the rise and fall fraction `-alpha` (0.2 by default, as the hand calculation of the core found). C_neg is -C_tail/2 in both, with C_tail the core's own tail capacitance under a balanced drive. The target is then inverted through the two model forms below, and the command prints the M4, Cs and M5 unit counts and the Yneg current beside those of the present cell, without redrawing it. `op` is run again first when `build/op/op.csv` is missing, older than the sizes or without the condition, and the extracted cell is extracted again by `signoff extract` when it is older than the layout.
+
+(18) comes from setting (15) to zero. With D = g_m1 + g_ds3 + 2G_neg and C_neg = -C_tail/2, (16) and (17) give M3 a drain swing of -g_m3/D times its gate swing and M1 a gate swing of g_m3/D and a drain swing (1 - g_m1 R_L) times that, so the condition is g_m1·P3(-g_m3/D) + (D - g_m1)·(g_m3/D)³·P1(1 - g_m1 R_L) = 0, where P(x) = k30 + k21·x + k12·x² + k03·x³ of each device's Taylor terms from `op`. The root is searched in the partial-cancellation range 0 < D ≤ g_m1. At tt it is D = 6.25 mS, so G_neg = -1.97 mS against -2.34 mS for complete flicker cancellation at α = 0.2.
+
+### The two model forms
+
+The plain form is the derived (19) with g_m4 and the M5 figures from `op`. The nodal form solves the small-signal circuit of the whole cell, both halves, and returns Y_dm and Y_cm as the admittance bench defines them. Its parts:
+
+| Part | From |
+| --- | --- |
+| M4 | the admittance matrix of one unit over gate, drain and source at its bias, times the unit count |
+| M5 | g_ds5 + jωC_ds5 of one unit, times the count that carries the current |
+| Cs, Cc | the MiM unit's capacitance at the corner, times the counts |
+| Rg | the segment's resistance and the kit's capacitance at its gate end (0.24 fF) |
+| wiring | lumped from the extracted netlist, see below |
+
+`op` measures the M4 matrix at 0.9 GHz from the terminals of a copy of the unit biased at M4's own voltages, in an `.ac` run of its own. The lumped figures g_m4, g_ds4, g_mb4, C_gs4 and C_gd4 are not enough, because the short pMOS's charge model is far from reciprocal. At tt the unit's drain current responds to its gate through -1.46 fF, while the gate responds to the drain through only -0.04 fF, and the gate also sees 1.3 fF to the bulk. Built from the lumped figures, the nodal form gave -44.6 fF for the schematic cell at tt against a probe of -26.4 fF. With the measured matrix it gives -26.4 fF. The terminal measurement also takes in the kit's source and drain resistance, which the `.op` figures leave out.
+
+### Wiring from the extracted cell
+
+Each signal net's resistor network is solved between its terminal groups, each group in turn at 1 V and the others at 0: the hub (the tail pin, the Cc plates of a gate, the Cs plates of a source) and the M4 terminals, and on a tail also the Cc plates, which sit 2.5 ohm from the pin with no direct path to the M4 drains. The conductances between the groups are the lumped resistors, and each wiring capacitance is split over the groups by the potentials of its piece. The supply wiring above the M5 sources, 69.6 ohm per unit, lowers the cell's current by g_m5·R/(1 + (g_m5 + g_mb5)·R), 0.73% at tt, and the M4 unit's figures follow its current. Supplies, `vg4`, `vbp`, the M5 gates and the enable nets are AC ground. Magic names either diffusion of a device the drain, so half of the M4 units in the extracted netlist have their drain on the source net. The lumping takes the diffusion on a tail as the drain.
+
+`yneg -goal im3` on the tt extraction printed this wiring:
+
+| Net | R to the M4 terminals (ohm) | C to supplies (fF) | C to other signal nets (fF) |
+| --- | --- | --- | --- |
+| ta, tb | 15.0, 13.5 | 5.5, 5.4 | 29.6, 29.1 |
+| ga, gb | 73.1, 74.8 | 13.4, 13.3 | 29.6, 29.3 |
+| sa, sb | 7.4, 7.3 | 111.1, 99.6 | 75.9, 75.3 |
+
+The 111 fF from each source node to the supplies is mostly the MiM bottom plates of Cs and their metal over the substrate. It adds to C_ds5 + 2C_s in (19) and pulls C_neg toward zero.
+
+### Inversion
+
+The inversion starts from the plain form with g_ds5 = 0 in closed form, x = G_neg/(ωC_neg), C_ds5 + 2C_s = -2C_neg(1 + x²) and g_m4 = ωC/x. A damped Newton iteration on the M4 count and C_s then meets the target with the plain form and g_ds5, and a second one, started from the first, meets it with the nodal form. Each step is halved until the error falls, and a run stops with an error after 50 steps. Both converged in 2 and 5 steps at tt. A target with a part at or above zero, a solution with C_s at or below zero, and a g_m4/I at or above the M4 unit's weak-inversion ceiling each stop with "no physical solution" and exit 1. The ceiling is the largest g_m/I_D of a unit whose source-gate voltage `op` sweeps from 0.05 to 1.0 V at M4's drain and source voltages, 24.9/V at tt, 27 C, against 8.9/V at the Yneg bias.
+
+By default each M4 unit keeps the current that `op` gave it, so the current follows the count. `-current` holds the Yneg current of a side instead. The unit's g_m then follows its current density by g_m/I = ceiling·2/(1 + sqrt(1 + 4·IC)), calibrated at `op`'s own point, and the conductances of the unit's matrix scale with it. The counts are rounded to even numbers, taking the neighbouring pair of M4 and Cs counts nearest the target.
+
+### Sizes at tt
+
+`tclsh norma.tcl yneg -goal im3 -flo 0.9e9` and `tclsh norma.tcl yneg -goal flicker -flo 0.9e9` on the tt extraction printed:
+
+| | present | im3, plain form | im3, nodal form | flicker, plain form | flicker, nodal form |
+| --- | --- | --- | --- | --- | --- |
+| target G_neg, C_neg | | -1.970 mS, -97.1 fF | | -2.343 mS, -57.9 fF | |
+| M4 units a side | 12 | 14.9 | 32.8 | 16.7 | 34.1 |
+| Cs units | 8 | 9.8 | 7.1 | 22.4 | 11.0 |
+| M5 units a side | 32 | 39.6 | 87.5 | 44.6 | 91.0 |
+| Yneg current a side (mA) | 0.384 | 0.476 | 1.051 | 0.535 | 1.094 |
+| rounded to even counts (M4, Cs, M5) | | | 34, 8, 90 | | 36, 12, 96 |
+| nodal form at the rounded counts | -1.147 mS, +7.2 fF | | -2.099 mS, -90.9 fF | | -2.461 mS, -53.2 fF |
+
+The wiring of the present layout is held fixed in these figures. With it, the cell needs 1.08 mA a side for the IM3 target, 57% of the M3 current at the peak, far past the 0.25 to 0.5 mA that the current budget gives the cell. The plain form, which knows nothing of the wiring and the extra device terms, would ask for 0.48 mA. The same command with `-extracted none` sizes against the schematic cell and asks for 26 M4 units, 10 Cs units and 0.84 mA. Most of the difference is the 111 fF on each source node and the 13 fF on each gate. So the counts here are the starting point of the redraw, which must cut those parasitics before the current can come down, and `yneg` is run again on the redrawn cell.
+
+### Model against probe
+
+The admittance bench's post step, `benches/admittance_model.tcl`, runs `op` at the run's corner, temperature and supply, lumps the wiring of the netlist that the run simulated, and evaluates both forms at the present sizes. It prints `g_neg_error_pct` and `c_neg_error_pct`, the distance of the nodal form from the probe over the probe's magnitude, and the same for Y_cm. `signoff sim signoff/norma_mixer.toml admittance --corner tt,ss,ff,sf,fs` on the extracted cell gave:
+
+| Corner | G_dm probe, model (mS) | error | C_dm probe, model (fF) | error | G_cm probe, model (mS) | C_cm probe, model (fF) | plain form (mS, fF) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | -1.1458, -1.1473 | 0.12% | 7.35, 7.20 | 2.1% | 0.372, 0.296 | 190.3, 201.6 | -1.592, -78.0 |
+| ss | -1.2230, -1.2243 | 0.11% | 12.59, 12.45 | 1.1% | 0.379, 0.308 | 192.8, 203.9 | -1.605, -68.3 |
+| ff | -1.0208, -1.0223 | 0.14% | 4.23, 4.06 | 3.9% | 0.366, 0.286 | 187.1, 198.6 | -1.547, -86.3 |
+| sf | -1.1448, -1.1462 | 0.11% | 7.75, 7.60 | 1.9% | 0.388, 0.314 | 196.6, 207.9 | -1.595, -78.0 |
+| fs | -1.1392, -1.1407 | 0.13% | 7.52, 7.37 | 2.0% | 0.357, 0.279 | 183.4, 194.7 | -1.580, -77.0 |
+
+Both admittance rows hold at all five corners, and the sign-off no longer lists them as open. With `--schematic` the same runs gave errors of 0.005 to 0.024% in G_dm and 0.02 to 0.13% in C_dm, with C_dm from -20.1 fF (ss) to -30.1 fF (ff).
+
+The percentage is unforgiving while C_dm sits near zero. At ff the probe's C_dm is 4.23 fF, so 0.85 fF of model error is 20%. The lumping came to its present form in steps, each step measured with the tt and ff admittance runs:
+
+| Lumping | C_dm error, tt | C_dm error, ff |
+| --- | --- | --- |
+| one resistor per net, with the drain-named M4 diffusions alone | 72% | |
+| one resistor per net, every M4 unit | 13.1% | 22.5% |
+| a node of its own for the Cc plates of each tail | 9.4% | 16.6% |
+| the M5 source wiring and the Rg end capacitance | 2.1% | 3.9% |
+
+A study on perturbed copies of the tt and ff run decks, outside the sign-off, split the 1 fF that the second row missed: 0.46 fF came from the M5 source wiring, which lowers the bench's current by 0.9% against `op`, 0.29 fF from the tail lumping, 0.1 fF from Rg's substrate capacitance, and less than 0.1 fF from the rest.
+
+Y_cm is printed, not judged. Its conductance is 20% low in the model on the extracted cell and 38% low on the schematic, because the model holds the M5 gates at AC ground. In the bench they hang on the reference diode through the enable switches and move with the common mode. In the study above, a SPICE copy of the tt cell with its wiring lumped as the model lumps it gave 0.295 mS and 201.8 fF with the M5 gates held at AC ground, the model's own figures, and its Y_dm did not move. What the M5 gates see in the mixer depends on the bias block, so the model leaves it out until that block exists.
+
 ## Sign-off times
 
-These are the times of `bash .ci/run` on two fresh clones of the commit that brought `op`, on this machine, from the sign-off's own report. The 2-core run was made under `taskset -c 0,1`, as CI may have 2 cores. Each admittance run now holds two AC analyses, one in antiphase and one in phase. The row of our tests was timed apart, with `time tclsh tests/all.tcl` in the work tree (8 cores) and in the 2-core clone. They now include `op` at tt, run twice, and the single-unit decks of the `op` cross-checks.
+These are the times of `bash .ci/run` on two fresh clones of the commit that brought `yneg` (714b97f), on this machine, from the sign-off's own report. The 2-core run was made under `taskset -c 0,1`, as CI may have 2 cores. The row of our tests was timed apart, with `time tclsh tests/all.tcl` in the work tree (8 cores) and in the 2-core clone. Each admittance run now ends with the model step, which runs `op` at its condition and lumps the extracted netlist's wiring, 2.3 s on one core at tt, of which 1.7 s is the supply net's 10,908 resistors. The planted C_neg fault runs our equation tests in a patched copy.
 
 | Stage | 8 cores (s) | 2 cores (s) |
 | --- | --- | --- |
-| DRC of norma_yneg, KLayout deck and Magic full rules | 4.5 | 6.7 |
-| LVS of norma_yneg | 1.3 | 1.7 |
-| extraction of norma_yneg with resistance | 4.4 | 4.5 |
-| spec rows, 5 admittance and 20 enable runs | 11.5 | 29.0 |
-| whole sign-off, wall | 13 | 30 |
-| our tests, `tclsh tests/all.tcl` | 7.0 | 7.0 |
-| whole `.ci/run`, wall | 22 | 41 |
+| DRC of norma_yneg, KLayout deck and Magic full rules | 4 | 5 |
+| LVS of norma_yneg | 1 | 1 |
+| extraction of norma_yneg with resistance | 4 | 4 |
+| spec rows, 5 admittance runs with their model step and 20 enable runs | 12 | 35 |
+| planted faults | 0 | 0 |
+| whole sign-off, wall | 13 | 36 |
+| our tests, `tclsh tests/all.tcl` | 12.4 | 12.6 |
+| whole `.ci/run`, wall | 25 | 49 |
 
 One admittance run of the extracted cell, `ngspice -b run.sp` in the tt run folder on one core, takes 3.2 s including the model load. Our tests include the tt model files one by one, as the sign-off's run decks do, so each deck of a test loads its models in about 0.2 s.
 
