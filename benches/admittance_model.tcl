@@ -68,13 +68,10 @@ proc admittance_model::main {} {
     if {[catch {sizes::load [file join $norma::root design sizes.tcl]; sizes::yneg} present]} {
         norma::fail $present
     }
-    set counts [dict create cc [dict get $present cc] rg [dict get $present rg]]
     set wiring [yneg::lump $netlist]
-    set cs [expr {[dict get $present cs] * [dict get $unit mim]}]
-    set cell [yneg::cell $unit [dict get $present m4] $cs "" $counts [yneg::source_of $wiring]]
     set omega [expr {2.0 * acos(-1) * $op::frequency}]
-    lassign [yneg::nodal $cell $wiring $omega] g c gcm ccm
-    lassign [yneg::plain [yneg::cell $unit [dict get $present m4] $cs "" $counts] $omega] g_plain c_plain
+    lassign [yneg::nodal [yneg::present_cell $unit $present [yneg::source_of $wiring]] $wiring $omega] g c gcm ccm
+    lassign [yneg::plain [yneg::present_cell $unit $present] $omega] g_plain c_plain
 
     set model [dict create \
         model_g_neg_ms [expr {$g * 1e3}] model_c_neg_ff [expr {$c * 1e15}] \

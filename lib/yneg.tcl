@@ -630,12 +630,13 @@ proc yneg::scaled {unit n4 current} {
 # its lower current.
 proc yneg::cell {unit n4 cs current counts {source_ohm 0.0}} {
     set nominal [expr {$current eq "" ? $n4 * [dict get $unit i4] : $current}]
-    set m4 [scaled $unit $n4 $current]
+    set actual $current
     if {$source_ohm > 0} {
         set gm5 [dict get $unit gm5]
         set loss [expr {$gm5 * $source_ohm / (1.0 + ($gm5 + [dict get $unit gmb5]) * $source_ohm)}]
-        set m4 [scaled $unit $n4 [expr {$nominal * (1.0 - $loss)}]]
+        set actual [expr {$nominal * (1.0 - $loss)}]
     }
+    set m4 [scaled $unit $n4 $actual]
     set n5 [expr {$nominal / [dict get $unit i5]}]
     dict create \
         gm4 [expr {$n4 * [dict get $m4 gm]}] \
@@ -648,6 +649,12 @@ proc yneg::cell {unit n4 cs current counts {source_ohm 0.0}} {
         crg [dict get $unit crg] \
         n5 $n5 \
         current [dict get $m4 current]
+}
+
+# The cell as design/sizes.tcl has it, with or without its supply wiring
+proc yneg::present_cell {unit present {source_ohm 0.0}} {
+    set counts [dict create cc [dict get $present cc] rg [dict get $present rg]]
+    cell $unit [dict get $present m4] [expr {[dict get $present cs] * [dict get $unit mim]}] "" $counts $source_ohm
 }
 
 proc yneg::source_of {wiring} {
@@ -682,7 +689,6 @@ proc yneg::closed_form {target omega} {
 proc yneg::newton {form target start unit current counts wiring omega} {
     variable steps
     variable tolerance
-    lassign $target gt ct
     lassign $start n4 cs
     set error [mismatch $form $target $n4 $cs $unit $current $counts $wiring $omega]
     for {set step 1} {$step <= $steps} {incr step} {
@@ -762,7 +768,6 @@ proc yneg::invert {target unit current counts wiring omega} {
     }
     set start_cell [cell $unit $n4 0.0 $current $counts]
     set cs [expr {($c - [dict get $start_cell cds5]) / 2.0}]
-    set result {}
     set plain [newton plain $target [list $n4 $cs] $unit $current $counts $wiring $omega]
     physical plain $plain $unit $current $counts
     set nodal [newton nodal $target [lrange $plain 0 1] $unit $current $counts $wiring $omega]
@@ -822,7 +827,7 @@ proc yneg::op_row {csv corner temp vdd lo} {
         if {[dict get $row corner] eq $corner && [dict get $row lo] eq $lo
                 && [string is double -strict [dict get $row temp]] && [dict get $row temp] == $temp
                 && [string is double -strict [dict get $row vdd]] && [dict get $row vdd] == $vdd} {
-            foreach name [concat [op::figure_names] {m4_margin_v m5_margin_v}] {
+            foreach name [op::figure_names] {
                 if {![dict exists $row $name]} {
                     norma::fail "$csv has no column '$name'"
                 }
@@ -873,10 +878,10 @@ proc yneg {args} {
         norma::fail "-goal must be im3 or flicker, not '$goal'"
     }
     set corner [dict get $options corner]
-    norma::check_corners [list $corner]
-    if {[llength $corner] != 1} {
+    if {[llength [norma::user_list -corner $corner]] != 1} {
         norma::fail "-corner takes one corner"
     }
+    norma::check_corners $corner
     set temp [norma::check_temps [dict get $options temp]]
     set vdd [norma::check_vdds [dict get $options vdd]]
     if {[llength $temp] != 1 || [llength $vdd] != 1} {
@@ -1000,7 +1005,7 @@ proc yneg::report {goal equation corner temp vdd flo row target unit current cou
     set cells {}
     set n5_present [dict get $present m5]
     set current_present [expr {$n5_present * [dict get $unit i5]}]
-    lappend cells present [cell $unit [dict get $present m4] [expr {[dict get $present cs] * $mim}] "" $counts]
+    lappend cells present [present_cell $unit $present]
     foreach form {plain nodal} {
         lassign [dict get $solution $form] n4 cs steps
         lappend cells $form [cell $unit $n4 $cs $current $counts]
@@ -1057,7 +1062,7 @@ proc yneg::report {goal equation corner temp vdd flo row target unit current cou
     append text [format "  %-34s %8.4f mA (now %.4f mA)\n" "Yneg current a side" [expr {$n5_even * [dict get $unit i5] * 1e3}] [expr {$current_present * 1e3}]]
     append text [format "  %-34s %8.1f %%\n" "share of the M3 current a side" [expr {100.0 * $n5_even * [dict get $unit i5] * 1e3 / [dict get $row i_m3_ma]}]]
     append text "\n"
-    set present_cell [cell $unit [dict get $present m4] [expr {[dict get $present cs] * $mim}] "" $counts [source_of $wiring]]
+    set present_cell [present_cell $unit $present [source_of $wiring]]
     set rounded_plain [cell $unit $n4_even [expr {$cs_even * $mim}] $current $counts]
     append text [format "%-36s %12s %12s %12s %12s\n" "predicted at" "G_dm (mS)" "C_dm (fF)" "G_cm (mS)" "C_cm (fF)"]
     foreach {label cell} [list "present sizes, plain form" [lindex $cells 1] "present sizes, nodal form" $present_cell \
