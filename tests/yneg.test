@@ -107,9 +107,11 @@ test yneg-command-3 {bad options each fail with exit 1 and a plain message} -bod
         [refusal {*unknown corner 'nokit'*} yneg -goal im3 -corner nokit -csv $op_csv] \
         [refusal {*temperature '130' is outside*} yneg -goal im3 -temp 130 -csv $op_csv] \
         [refusal {*LO frequency '9e9x' is not a decimal number*} yneg -goal im3 -flo 9e9x -csv $op_csv] \
-        [refusal {*rise and fall fraction '0.4' is outside*} yneg -goal flicker -alpha 0.4 -csv $op_csv] \
+        [refusal {*rise and fall fraction '0.3331' is outside*} yneg -goal flicker -alpha 0.3331 -csv $op_csv] \
+        [refusal {*Yneg current '5.001' is outside*} yneg -goal flicker -current 5.001 -csv $op_csv] \
+        [refusal {*-corner takes one corner*} yneg -goal im3 -corner "tt ss" -csv $op_csv] \
         [refusal {*unknown option '-goals'*} yneg -goals im3]
-} -result {{1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0}}
+} -result {{1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0}}
 
 test yneg-command-4 {a missing extracted netlist and an unreachable current each fail with exit 1} -body {
     list \

@@ -134,6 +134,12 @@ test yneg_equations-13 {a g_m4/I above the weak-inversion ceiling has no physica
     refused {yneg::invert {-1.5e-3 -60e-15} $unit 0.05e-3 $counts {} $omega}
 } -match glob -result {1 {no physical solution: g_m4/I of * 1/V is above the M4 unit's weak-inversion ceiling of 20.27 1/V}}
 
+# The same target from a current 0.1% under g_m4/ceiling
+test yneg_equations-27 {a g_m4/I just past the ceiling has no physical solution} -body {
+    lassign [yneg::closed_form {-1.5e-3 -60e-15} $omega] gm4
+    refused {yneg::invert {-1.5e-3 -60e-15} $unit [expr {$gm4 / 20.27 * 0.999}] $counts {} $omega}
+} -match glob -result {1 {no physical solution: g_m4/I of 20.29 1/V is above the M4 unit's weak-inversion ceiling of 20.27 1/V}}
+
 test yneg_equations-14 {a Newton run that has not converged in its step count fails} -body {
     set saved $yneg::steps
     set yneg::steps 1
