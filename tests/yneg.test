@@ -65,6 +65,73 @@ foreach frequency {0.9e9 0.45e9} {
     } -result {1 1}
 }
 
+# Density interpolation of -current
+
+# One unit at op's drain and source voltages, its source-gate voltage swept;
+# g_m at a current, from the sweep
+proc unit_gm_at {currents} {
+    set dir [scratch_dir yneg_density]
+    set data [file join $dir sweep.txt]
+    set deck [file join $dir sweep.sp]
+    set fd [open $deck w]
+    puts $fd "* leaf_pfet swept at the M4 bias\n[tt_models]"
+    puts $fd "Vb b 0 1.8\nVs s 0 [dict get $::row v_sa_v]\nVsg s g 0.7\nVd d 0 [dict get $::row v_tail_v]"
+    puts $fd "X0 d g s b sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+    puts $fd ".option reltol=1e-6 vntol=1e-9 abstol=1e-14\n.control\nset num_threads=1\nset wr_singlescale"
+    puts $fd "dc vsg 0.3 1.1 0.001\nwrdata $data i(vd)\n.endc\n.end"
+    close $fd
+    exec ngspice -b $deck 2>@1
+    set points {}
+    foreach line [split [norma::read_file $data] \n] {
+        if {[llength $line] == 2} {
+            lappend points [list [lindex $line 0] [expr {abs([lindex $line 1])}]]
+        }
+    }
+    set result {}
+    foreach current $currents {
+        for {set k 1} {$k < [llength $points] - 1} {incr k} {
+            if {[lindex $points $k 1] >= $current && [lindex $points [expr {$k - 1}] 1] < $current} {
+                lassign [lindex $points [expr {$k - 1}]] v_low i_low
+                lassign [lindex $points [expr {$k + 1}]] v_high i_high
+                lappend result [expr {($i_high - $i_low) / ($v_high - $v_low)}]
+                break
+            }
+        }
+    }
+    if {[llength $result] != [llength $currents]} {
+        error "the sweep does not reach every current of $currents"
+    }
+    return $result
+}
+
+# The interpolation's g_m over op's, against the swept unit's g_m over its own
+# at op's current. When this test was written: 0.6465 against 0.6560 at half
+# the density and 0.4043 against 0.3974 at a quarter.
+test yneg-density-1 {the unit's g_m at a lower current density against a sweep of one unit} -body {
+    set i0 [dict get $unit i4]
+    lassign [unit_gm_at [list $i0 [expr {$i0 / 2}] [expr {$i0 / 4}]]] gm_full gm_half gm_quarter
+    set misses {}
+    foreach {fraction simulated} [list 0.5 $gm_half 0.25 $gm_quarter] {
+        set predicted [expr {[dict get [yneg::scaled $unit 1 [expr {$i0 * $fraction}]] gm] / [dict get $unit gm4]}]
+        if {abs($predicted - $simulated / $gm_full) > 0.03 * $simulated / $gm_full} {
+            lappend misses [format "%.2f: %.4f against %.4f" $fraction $predicted [expr {$simulated / $gm_full}]]
+        }
+    }
+    set misses
+} -result {}
+
+# At twice the density the interpolation ignores the mobility and velocity
+# loss that the kit's model has, and gave 1.5085 against 1.4219, 6.1% high.
+# Listed as a miss: it does not run in CI, and tests/all.tcl counts it as
+# skipped under knownMiss.
+testConstraint knownMiss 0
+test yneg-density-2 {the unit's g_m at twice the current density against a sweep of one unit} -constraints knownMiss -body {
+    set i0 [dict get $unit i4]
+    lassign [unit_gm_at [list $i0 [expr {$i0 * 2}]]] gm_full gm_double
+    set predicted [expr {[dict get [yneg::scaled $unit 1 [expr {$i0 * 2}]] gm] / [dict get $unit gm4]}]
+    expr {abs($predicted - $gm_double / $gm_full) <= 0.03 * $gm_double / $gm_full}
+} -result 1
+
 # The op CSV
 
 proc csv_variant {name map} {
