@@ -252,7 +252,9 @@ proc eq::yneg_nodal {cell wiring omega} {
 
     set stamps {}
     set w $omega
-    dict with cell {}
+    foreach key {gds5 cds5 cs cc rg crg} {
+        set $key [dict get $cell $key]
+    }
     foreach {side other} {a b b a} {
         set t t$side
         set g g$side
@@ -266,13 +268,13 @@ proc eq::yneg_nodal {cell wiring omega} {
             }
         }
         # M5, Cc and Rg, each where it sits along its net
-        lappend stamps [list spread $s [point $at s$side.m5] 0 1.0 [list $gds5 [expr {$w * $cds5}]]]
+        lappend stamps [list spread $s [point $at s$side.m5] 0 [list $gds5 [expr {$w * $cds5}]]]
         if {[dict exists $tails t$other]} {
             lappend stamps [list y t$other.cc $g [list 0.0 [expr {$w * $cc}]]]
         } else {
-            lappend stamps [list spread t$other [point $at t$other.cc] $g 1.0 [list 0.0 [expr {$w * $cc}]]]
+            lappend stamps [list spread t$other [point $at t$other.cc] $g [list 0.0 [expr {$w * $cc}]]]
         }
-        lappend stamps [list spread $g [point $at g$side.rg] 0 1.0 [list [expr {1.0 / $rg}] [expr {$w * $crg}]]]
+        lappend stamps [list spread $g [point $at g$side.rg] 0 [list [expr {1.0 / $rg}] [expr {$w * $crg}]]]
     }
     lappend stamps [list y sa sb [list 0.0 [expr {$w * $cs}]]]
     dict for {net r} $resistance {
@@ -393,7 +395,7 @@ proc eq::expand {stamp} {
         spread {
             # an admittance from a point at fraction phi of a net's resistance
             # (1 at the hub) to a node, split between the net's two ends
-            lassign $stamp - net phi other - y
+            lassign $stamp - net phi other y
             set flat {}
             foreach {node weight} [list $net $phi $net.d [expr {1.0 - $phi}]] {
                 if {$weight != 0} {

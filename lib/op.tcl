@@ -488,10 +488,11 @@ proc op::deck {corner temps vdds cells {models {}} {states {}}} {
     set op_lines [op_lines $core $yneg]
     set ac_names {g_tail_ms c_tail_ff g_neg_ms c_neg_ff g_tail_cm_ms c_tail_cm_ff g_cm_ms c_cm_ff}
     set unit_names [lsearch -all -inline -regexp [figure_names] {^m4_[gc]_.._}]
-    lappend unit_names rg_c_ff m4_gm_id_wi
+    lappend unit_names rg_c_ff
+    set sweep_names {m4_gm_id_wi}
     set op_names {}
     foreach name [figure_names] {
-        if {$name ni $ac_names && $name ni $unit_names} {
+        if {$name ni [concat $ac_names $unit_names $sweep_names]} {
             lappend op_names $name
         }
     }
@@ -521,12 +522,15 @@ proc op::deck {corner temps vdds cells {models {}} {states {}}} {
                 append text "alter @ita\[acmag\] = 0\nalter @itb\[acmag\] = 0\n"
                 append text "ac lin 1 $frequency $frequency\n"
                 append text [join [unit_ac_lines] \n]\n
-                foreach name [lrange $unit_names 0 end-1] {
+                foreach name $unit_names {
                     append text "print $name\n"
                 }
                 append text "alter @ita\[acmag\] = 1\nalter @itb\[acmag\] = 1\n"
                 append text "dc vwi 0.05 1.0 0.01\n"
-                append text "let m4_gm_id_wi = vecmax(deriv(ln(abs(i(vwid)))))\nprint m4_gm_id_wi\n"
+                append text "let m4_gm_id_wi = vecmax(deriv(ln(abs(i(vwid)))))\n"
+                foreach name $sweep_names {
+                    append text "print $name\n"
+                }
                 append text "echo \"@op end\"\n"
                 append text "destroy all\n"
             }
