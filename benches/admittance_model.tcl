@@ -68,7 +68,7 @@ proc admittance_model::main {} {
     if {[catch {sizes::load [file join $norma::root design sizes.tcl]; sizes::yneg} present]} {
         norma::fail $present
     }
-    set wiring [yneg::lump $netlist]
+    set wiring [wiring::lump $netlist]
     set omega [expr {2.0 * acos(-1) * $op::frequency}]
     lassign [yneg::nodal [yneg::present_cell $unit $present [yneg::source_of $wiring]] $wiring $omega] g c gcm ccm
     lassign [yneg::plain [yneg::present_cell $unit $present] $omega] g_plain c_plain
