@@ -8,9 +8,30 @@ proc norma::usage {} {
     return "usage: tclsh norma.tcl ?-kit KIT? COMMAND ?options?; commands: [join $commands {, }]"
 }
 
+proc norma::help_text {{command ""}} {
+    variable usages
+    if {$command ne ""} {
+        return "usage: tclsh norma.tcl [dict get $usages $command]"
+    }
+    set text "[usage]\n"
+    dict for {name line} $usages {
+        append text "  $line\n"
+    }
+    string trimright $text
+}
+
 proc norma::main {arguments} {
     variable root
     variable commands
+    set arguments [rejoin $arguments]
+    if {[help_word [lindex $arguments 0]]} {
+        set command [lindex $arguments 1]
+        if {$command ne "" && $command ni $commands} {
+            fail "unknown command '$command'; [usage]"
+        }
+        puts [help_text $command]
+        return
+    }
     set kit [spec_kit]
     while {[string match -* [lindex $arguments 0]]} {
         switch -- [lindex $arguments 0] {
@@ -30,6 +51,10 @@ proc norma::main {arguments} {
     set command [lindex $arguments 0]
     if {$command ni $commands} {
         fail "unknown command '$command'; [usage]"
+    }
+    if {[help_word [lindex $arguments 1]]} {
+        puts [help_text $command]
+        return
     }
     set file [file join $root lib $command.tcl]
     if {![file exists $file]} {

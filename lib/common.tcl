@@ -5,6 +5,14 @@ namespace eval norma {
     variable commands {op yneg tile bench mc views}
     variable limits_file signoff/norma_mixer.limits.toml
     variable config_file signoff/norma_mixer.toml
+    variable usages {
+        op    "op ?-corners LIST? ?-temps LIST? ?-vdd LIST? ?-csv FILE?"
+        yneg  "yneg -goal im3|flicker ?-flo HZ? ?-corner CORNER? ?-temp C? ?-vdd V? ?-alpha FRACTION? ?-current MA? ?-extracted FILE|none? ?-csv FILE?"
+        tile  "tile yneg|mixer"
+        bench "bench NAME ?-corners LIST? ?-temps LIST? ?-schematic 0|1?"
+        mc    "mc (not built yet)"
+        views "views (not built yet)"
+    }
 }
 
 # Errors the user should see plainly carry the NORMA code; the dispatcher prints
@@ -165,6 +173,69 @@ proc norma::check_temps {temps} {
 
 proc norma::check_vdds {vdds} {
     check_numbers -vdd supply $vdds 1.6 2.0 V
+}
+
+# Command-line words with each braced list rejoined into one word. Typed in
+# a shell, {tt ss ff} reaches us as the words "{tt", "ss" and "ff}".
+proc norma::rejoin {words} {
+    set result {}
+    set open ""
+    foreach word $words {
+        if {$open eq "" && ![string match "\{*" $word]} {
+            lappend result $word
+            continue
+        }
+        set open [expr {$open eq "" ? $word : "$open $word"}]
+        if {[info complete $open]} {
+            if {![string is list $open] || [llength $open] != 1 || [string index $open end] ne "\}"} {
+                fail "'$open' is not one braced list"
+            }
+            lappend result [lindex $open 0]
+            set open ""
+        }
+    }
+    if {$open ne ""} {
+        fail "'$open' opens a brace that is never closed"
+    }
+    return $result
+}
+
+# A word asking for help
+proc norma::help_word {word} {
+    expr {$word in {-h -help --help help}}
+}
+
+# A program on PATH, or a plain error before anything runs
+proc norma::need {program} {
+    if {[auto_execok $program] eq ""} {
+        fail "$program is not on PATH"
+    }
+}
+
+# A file that a command will write, checked before any work: not a folder,
+# in a folder that can be made, and open for writing there. A probe file is
+# written, since file writable says yes to root for any path.
+proc norma::output_file {option path} {
+    if {$path eq ""} {
+        fail "$option needs a file name"
+    }
+    set path [file normalize $path]
+    if {[file isdirectory $path]} {
+        fail "$option $path is a folder, not a file"
+    }
+    set folder [file dirname $path]
+    if {[catch {file mkdir $folder}]} {
+        fail "$option $path can't be written: the folder $folder can't be made"
+    }
+    set probe [expr {[file exists $path] ? $path : [file join $folder .norma_probe[pid]]}]
+    if {[catch {open $probe a} channel]} {
+        fail "$option $path can't be written"
+    }
+    close $channel
+    if {$probe ne $path} {
+        file delete $probe
+    }
+    return $path
 }
 
 # Options as -name value pairs against a dict of defaults

@@ -903,6 +903,7 @@ proc op::run_all {top decks jobs} {
 
 # Rows of the grid, one ngspice process a corner
 proc op::grid {corners temps vdds top jobs} {
+    norma::need ngspice
     set cells [prepare $top]
     set decks {}
     foreach corner $corners {
@@ -927,12 +928,8 @@ proc op {args} {
     }
     set temps [norma::check_temps [dict get $options temps]]
     set vdds [norma::check_vdds [dict get $options vdd]]
-    set csv [dict get $options csv]
-    if {$csv eq ""} {
-        norma::fail "-csv needs a file name"
-    }
     # run folders sit beside the CSV, one a corner
-    set csv [file normalize $csv]
+    set csv [norma::output_file -csv [dict get $options csv]]
     set rows [op::grid $corners $temps $vdds [file dirname $csv] [op::jobs]]
     op::csv $rows $csv
     foreach corner $corners {
