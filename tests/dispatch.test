@@ -55,9 +55,10 @@ test dispatch-11 {a temperature that is not a finite decimal number fails} -body
 } -result {{1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0}}
 
 test dispatch-12 {bad list syntax in -temps and -corners is a norma error} -body {
-    list [refusal "*-temps '\{27' is not a list*" bench admittance -temps "\{27"] \
-        [refusal "*-corners '\{tt' is not a list*" bench admittance -corners "\{tt"]
-} -result {{1 1 0} {1 1 0}}
+    list [refusal "*'\{27' opens a brace that is never closed*" bench admittance -temps "\{27"] \
+        [refusal "*'\{tt' opens a brace that is never closed*" bench admittance -corners "\{tt"] \
+        [refusal "*-corners 'tt \{ss' is not a list*" bench admittance -corners "tt \{ss"]
+} -result {{1 1 0} {1 1 0} {1 1 0}}
 
 test dispatch-13 {a leading zero does not make a temperature pass the range as a string} -body {
     refusal {*'0200' is outside*} bench admittance -temps 0200
