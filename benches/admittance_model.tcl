@@ -60,6 +60,7 @@ proc admittance_model::main {} {
     }
 
     set probe [probe [file join $dir run.log] {g_neg_ms c_neg_ff g_cm_ms c_cm_ff}]
+    set wiring [wiring::lump $netlist]
     set csv [file join $dir op op.csv]
     set rows [op::grid [list $corner] [list $temp] [list $vdd] [file dirname $csv] 1]
     op::csv $rows $csv
@@ -68,7 +69,6 @@ proc admittance_model::main {} {
     if {[catch {sizes::load [file join $norma::root design sizes.tcl]; sizes::yneg} present]} {
         norma::fail $present
     }
-    set wiring [wiring::lump $netlist]
     set omega [expr {2.0 * acos(-1) * $op::frequency}]
     lassign [yneg::nodal [yneg::present_cell $unit $present [yneg::source_of $wiring]] $wiring $omega] g c gcm ccm
     lassign [yneg::plain [yneg::present_cell $unit $present] $omega] g_plain c_plain

@@ -257,8 +257,40 @@ proc yneg::physical {form solution unit current counts} {
 
 # Targets
 
-# The op row of a condition, from the CSV
+# The op row of a condition, from the CSV. A missing column, a short row, a
+# figure that is not a finite decimal number and a figure of exactly 0 (op
+# never measures one) each fail.
 proc yneg::op_row {csv corner temp vdd lo} {
+    set missing [missing_columns $csv]
+    if {[llength $missing]} {
+        norma::fail "$csv has no column '[lindex $missing 0]'"
+    }
+    set row [find_row $csv $corner $temp $vdd $lo]
+    if {![dict size $row]} {
+        norma::fail "$csv has no row at $corner, $temp C, $vdd V, LO at the $lo"
+    }
+    foreach name [op::figure_names] {
+        if {![norma::decimal [dict get $row $name]]} {
+            norma::fail "$csv: $name is '[dict get $row $name]' at $corner, $temp C, $vdd V, not a finite decimal number"
+        }
+        if {[dict get $row $name] == 0} {
+            norma::fail "$csv: $name is exactly 0 at $corner, $temp C, $vdd V"
+        }
+    }
+    return $row
+}
+
+# Columns of op's figures that the CSV's header lacks
+proc yneg::missing_columns {csv} {
+    set header [split [lindex [split [norma::read_file $csv] \n] 0] ,]
+    lmap name [concat {corner vdd temp lo} [op::figure_names]] {
+        if {$name in $header} continue
+        set name
+    }
+}
+
+# The CSV's row of a condition as a dict, or an empty dict
+proc yneg::find_row {csv corner temp vdd lo} {
     set lines [split [string trim [norma::read_file $csv]] \n]
     set header [split [lindex $lines 0] ,]
     foreach line [lrange $lines 1 end] {
@@ -270,26 +302,13 @@ proc yneg::op_row {csv corner temp vdd lo} {
         foreach name $header value $values {
             dict set row $name $value
         }
-        foreach key {corner vdd temp lo} {
-            if {![dict exists $row $key]} {
-                norma::fail "$csv has no column '$key'"
-            }
-        }
         if {[dict get $row corner] eq $corner && [dict get $row lo] eq $lo
-                && [string is double -strict [dict get $row temp]] && [dict get $row temp] == $temp
-                && [string is double -strict [dict get $row vdd]] && [dict get $row vdd] == $vdd} {
-            foreach name [op::figure_names] {
-                if {![dict exists $row $name]} {
-                    norma::fail "$csv has no column '$name'"
-                }
-                if {![string is double -strict [dict get $row $name]] || [dict get $row $name] ne [string trim [dict get $row $name]]} {
-                    norma::fail "$csv: $name is '[dict get $row $name]' at $corner, $temp C, $vdd V, not a number"
-                }
-            }
+                && [norma::decimal [dict get $row temp]] && [dict get $row temp] == $temp
+                && [norma::decimal [dict get $row vdd]] && [dict get $row vdd] == $vdd} {
             return $row
         }
     }
-    norma::fail "$csv has no row at $corner, $temp C, $vdd V, LO at the $lo"
+    return {}
 }
 
 # (18): complete IM3 cancellation at the LO peak. With D = g_m1 + g_ds3 +
@@ -349,20 +368,45 @@ proc yneg {args} {
     }
     set omega [expr {2.0 * acos(-1) * $flo}]
 
+    # Every input is read before anything is simulated: the op CSV when one
+    # serves the condition, and the extracted netlist
+    set csv [dict get $options csv]
+    if {$csv eq ""} {
+        norma::fail "-csv needs a file name"
+    }
+    set csv [file normalize $csv]
+    if {[file isdirectory $csv]} {
+        norma::fail "-csv $csv is a folder, not a file"
+    }
+    lassign [yneg::usable_csv $csv $corner $temp $vdd] found reasons
+    if {$found ne ""} {
+        set row_cross [yneg::op_row $found $corner $temp $vdd cross]
+        set row_peak [yneg::op_row $found $corner $temp $vdd peak]
+    }
+    set extracted [dict get $options extracted]
+    if {$extracted ni {"" none}} {
+        if {[file isdirectory $extracted]} {
+            norma::fail "-extracted $extracted is a folder, not a netlist"
+        }
+        if {$extracted eq $default_extracted} {
+            yneg::extract $extracted
+        }
+        wiring::read_subckt $extracted norma_yneg
+    }
+    norma::need ngspice
+
     # op figures, run again when missing or older than the sizes
-    set csv [yneg::op_csv [file normalize [dict get $options csv]] $corner $temp $vdd]
-    set row_cross [yneg::op_row $csv $corner $temp $vdd cross]
-    set row_peak [yneg::op_row $csv $corner $temp $vdd peak]
+    if {$found eq ""} {
+        set found [yneg::run_op $csv $corner $temp $vdd $reasons]
+        set row_cross [yneg::op_row $found $corner $temp $vdd cross]
+        set row_peak [yneg::op_row $found $corner $temp $vdd peak]
+    }
 
     # wiring of the extracted cell, or none
-    set extracted [dict get $options extracted]
     if {$extracted in {"" none}} {
         set wiring {}
         set wiring_from "none (schematic)"
     } else {
-        if {$extracted eq $default_extracted} {
-            yneg::extract $extracted
-        }
         set wiring [wiring::lump $extracted]
         set wiring_from $extracted
     }
@@ -383,7 +427,7 @@ proc yneg {args} {
     }
     set counts [dict create cc [dict get $present cc] rg [dict get $present rg]]
     set solution [yneg::invert $target $unit $current $counts $wiring $omega]
-    puts [yneg::report $goal $equation $corner $temp $vdd $flo $row $target $unit $current $counts $wiring $wiring_from $solution $present $omega]
+    puts [yneg::report $goal $equation $corner $temp $vdd $flo $row_cross $target $unit $current $counts $wiring $wiring_from $solution $present $omega]
 }
 
 # The extracted cell, extracted again by signoff when missing or older than
@@ -402,32 +446,89 @@ proc yneg::extract {path} {
     }
 }
 
-# The op CSV to read, op being run at the condition when the CSV is missing,
-# older than the sizes or without the condition
-proc yneg::op_csv {csv corner temp vdd} {
-    set top [file join [file dirname $csv] yneg]
-    foreach candidate [list $csv [file join $top op.csv]] {
-        if {[usable $candidate $corner $temp $vdd]} {
-            return $candidate
+# The op CSV that serves the condition, the given one or the one that an
+# earlier run wrote beside it, as {path reasons}; path is empty when neither
+# does, and reasons then says why
+proc yneg::usable_csv {csv corner temp vdd} {
+    set reasons {}
+    foreach candidate [list $csv [file join [file dirname $csv] yneg op.csv]] {
+        set reason [unusable $candidate $corner $temp $vdd]
+        if {$reason eq ""} {
+            return [list $candidate {}]
         }
+        lappend reasons "$candidate $reason"
     }
-    puts "running op at $corner, $temp C, $vdd V in $top"
+    list "" $reasons
+}
+
+# op at the condition, into a folder beside the given CSV; the reason is printed
+proc yneg::run_op {csv corner temp vdd reasons} {
+    set top [file join [file dirname $csv] yneg]
+    puts "running op at $corner, $temp C, $vdd V in $top, since [join $reasons {, and }]"
     set rows [op::grid [list $corner] [list $temp] [list $vdd] $top [op::jobs]]
     op::csv $rows [file join $top op.csv]
     return [file join $top op.csv]
 }
 
-proc yneg::usable {csv corner temp vdd} {
+# Why a CSV can't serve the condition, or "" when it can
+proc yneg::unusable {csv corner temp vdd} {
     if {![file exists $csv]} {
-        return 0
+        return "is missing"
     }
     foreach source [list [file join $norma::root design sizes.tcl] [file join $norma::root lib sizes.tcl] \
             [file join $norma::root lib op.tcl] [file join $norma::root benches op_standins.sp]] {
         if {[file mtime $source] > [file mtime $csv]} {
-            return 0
+            return "is older than [file tail $source]"
         }
     }
-    expr {![catch {op_row $csv $corner $temp $vdd cross; op_row $csv $corner $temp $vdd peak}]}
+    set missing [missing_columns $csv]
+    if {[llength $missing]} {
+        return "has a garbled header, without the column '[lindex $missing 0]'"
+    }
+    foreach lo {cross peak} {
+        if {![dict size [find_row $csv $corner $temp $vdd $lo]]} {
+            return "has no row at $corner, $temp C, $vdd V, LO at the $lo"
+        }
+    }
+    return ""
+}
+
+# The nodal solution {n4 cs} rounded to even counts: of the four pairs of
+# even neighbours, the one whose nodal form, with the supply wiring, lies
+# nearest the target by the larger relative error of its two parts. Returns
+# {n4 cs_units distance cell}.
+proc yneg::rounded {solution target unit current counts wiring omega} {
+    lassign $solution n4 cs
+    lassign $target gt ct
+    set mim [dict get $unit mim]
+    set best {}
+    foreach n4_even [even_neighbours $n4] {
+        foreach cs_even [even_neighbours [expr {$cs / $mim}]] {
+            set trial [cell $unit $n4_even [expr {$cs_even * $mim}] $current $counts [source_of $wiring]]
+            lassign [nodal $trial $wiring $omega] g c
+            set distance [expr {max(abs($g - $gt) / abs($gt), abs($c - $ct) / abs($ct))}]
+            if {![llength $best] || $distance < [lindex $best 2]} {
+                set best [list $n4_even $cs_even $distance $trial]
+            }
+        }
+    }
+    return $best
+}
+
+# Summary of the rounded cell: its M5 count (even, at least 2), its current
+# and the present one (M5 units times the unit current), in mA, and the share
+# of the M3 current of one side at the LO crossing, in percent. The crossing
+# row is taken for both goals, since the cell's current is set there and the
+# unit figures come from it.
+proc yneg::sizes_summary {n4 cs cell unit present row_cross} {
+    if {[dict get $row_cross lo] ne "cross"} {
+        error "yneg::sizes_summary: the share is taken at the LO crossing, not at [dict get $row_cross lo]"
+    }
+    set n5 [expr {max(2, 2 * round([dict get $cell n5] / 2.0))}]
+    set current_ma [expr {$n5 * [dict get $unit i5] * 1e3}]
+    dict create n5 $n5 current_ma $current_ma \
+        present_ma [expr {[dict get $present m5] * [dict get $unit i5] * 1e3}] \
+        share_pct [expr {100.0 * $current_ma / [dict get $row_cross i_m3_ma]}]
 }
 
 proc yneg::report {goal equation corner temp vdd flo row target unit current counts wiring wiring_from solution present omega} {
@@ -455,7 +556,6 @@ proc yneg::report {goal equation corner temp vdd flo row target unit current cou
     append text $header\n
     set cells {}
     set n5_present [dict get $present m5]
-    set current_present [expr {$n5_present * [dict get $unit i5]}]
     lappend cells present [present_cell $unit $present]
     foreach form {plain nodal} {
         lassign [dict get $solution $form] n4 cs steps
@@ -490,28 +590,14 @@ proc yneg::report {goal equation corner temp vdd flo row target unit current cou
     }
     append text $line\n\n
 
-    # the nodal form's sizes rounded to even counts, the pair of neighbours
-    # nearest the target
-    lassign [dict get $solution nodal] n4 cs
-    set best {}
-    foreach n4_even [even_neighbours $n4] {
-        foreach cs_even [even_neighbours [expr {$cs / $mim}]] {
-            set trial [cell $unit $n4_even [expr {$cs_even * $mim}] $current $counts [source_of $wiring]]
-            lassign [nodal $trial $wiring $omega] g c
-            set distance [expr {max(abs($g - $gt) / abs($gt), abs($c - $ct) / abs($ct))}]
-            if {![llength $best] || $distance < [lindex $best 0]} {
-                set best [list $distance $n4_even $cs_even $trial]
-            }
-        }
-    }
-    lassign $best - n4_even cs_even rounded
-    set n5_even [expr {max(2, 2 * round([dict get $rounded n5] / 2.0))}]
+    lassign [rounded [dict get $solution nodal] $target $unit $current $counts $wiring $omega] n4_even cs_even - rounded
+    set sizes [sizes_summary $n4_even $cs_even $rounded $unit $present $row]
     append text "sizes for norma_yneg (nodal form, rounded to even counts)\n"
     append text [format "  %-34s %6d   (now %d)\n" "M4 units a side" $n4_even [dict get $present m4]]
     append text [format "  %-34s %6d   (now %d)\n" "Cs units" $cs_even [dict get $present cs]]
-    append text [format "  %-34s %6d   (now %d)\n" "M5 units a side" $n5_even $n5_present]
-    append text [format "  %-34s %8.4f mA (now %.4f mA)\n" "Yneg current a side" [expr {$n5_even * [dict get $unit i5] * 1e3}] [expr {$current_present * 1e3}]]
-    append text [format "  %-34s %8.1f %%\n" "share of the M3 current a side" [expr {100.0 * $n5_even * [dict get $unit i5] * 1e3 / [dict get $row i_m3_ma]}]]
+    append text [format "  %-34s %6d   (now %d)\n" "M5 units a side" [dict get $sizes n5] $n5_present]
+    append text [format "  %-34s %8.4f mA (now %.4f mA)\n" "Yneg current a side" [dict get $sizes current_ma] [dict get $sizes present_ma]]
+    append text [format "  %-34s %8.1f %%\n" "share of the M3 current a side" [dict get $sizes share_pct]]
     append text "\n"
     set present_cell [present_cell $unit $present [source_of $wiring]]
     set rounded_plain [cell $unit $n4_even [expr {$cs_even * $mim}] $current $counts]

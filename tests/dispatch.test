@@ -69,4 +69,24 @@ test dispatch-14 {decimal forms within the range are read as numbers} -body {
     norma::check_temps {+27 -40.0 1.25e2 .5 08}
 } -result {27 -40 125 0.5 8}
 
+# The documented command as bash passes it, each word apart. The -csv path
+# can't be written, so the command stops after reading its options.
+test dispatch-15 {the documented op command, typed in bash, reads its braced lists} -body {
+    list [refusal "*-csv /proc/norma.csv can't be written*" op -corners "\{tt" ss ff sf "fs\}" -temps "\{-40" 27 "125\}" -csv /proc/norma.csv] \
+        [refusal "*unknown corner 'nokit'*" op -corners "\{tt" "nokit\}" -temps "\{-40" "125\}"]
+} -result {{1 1 0} {1 1 0}}
+
+test dispatch-16 {-h, --help and help print the usage and exit 0} -body {
+    lmap arguments {{yneg -h} {op --help} {bench help} {help yneg} {help} {-h}} {
+        lassign [norma_run {*}$arguments] code output
+        set command [expr {[llength $arguments] > 1 ? [lsearch -inline -not -regexp $arguments {^(-h|--help|help)$}] : ""}]
+        list $code [string match "usage: tclsh norma.tcl*$command*" $output]
+    }
+} -result {{0 1} {0 1} {0 1} {0 1} {0 1} {0 1}}
+
+test dispatch-17 {option words: an odd count and a word without its dash fail} -body {
+    list [refusal "*options come in -name value pairs*" op -corners tt -temps] \
+        [refusal "*unknown option 'corners'*" op corners tt]
+} -result {{1 1 0} {1 1 0}}
+
 cleanupTests

@@ -43,4 +43,26 @@ test readers-9 {a table header with unpaired brackets fails, so its block is not
     norma::spec_corners [case limits_garbled_header.toml]
 } -returnCodes error -result {limits_garbled_header.toml: garbled table header '[[corner]'}
 
+test readers-10 {a block with two names fails} -body {
+    norma::spec_corners [case limits_corner_two_names.toml]
+} -returnCodes error -result {limits_corner_two_names.toml: [[corner]] block 2 has more than one name}
+
+# Option words
+
+test readers-11 {option words: pairs against the defaults, an odd count and a word without its dash fail} -body {
+    list [norma::options {-corners {tt ss} -vdd 1.6} {corners tt vdd 1.8 csv out.csv}] \
+        [catch {norma::options {-corners tt -vdd} {corners tt vdd 1.8}} message] $message \
+        [catch {norma::options {corners tt} {corners tt}} message] $message
+} -result {{corners {tt ss} vdd 1.6 csv out.csv} 1 {options come in -name value pairs: -corners tt -vdd} 1 {unknown option 'corners'; options are -corners}}
+
+# Braced lists typed in a shell reach the tool as separate words
+test readers-12 {braced words are rejoined into one list each, and a brace left open fails} -body {
+    set open "\{"
+    set close "\}"
+    list [norma::rejoin [list op -corners ${open}tt ss ff sf fs$close -temps $open-40 27 125$close]] \
+        [norma::rejoin [list yneg -corner ${open}tt$close]] \
+        [catch {norma::rejoin [list op -corners ${open}tt ss]} message] [string match "'?tt ss' opens a brace that is never closed" $message] \
+        [catch {norma::rejoin [list op -corners ${open}tt${close}x]} message] [string match "'?tt?x' is not one braced list" $message]
+} -result {{op -corners {tt ss ff sf fs} -temps {-40 27 125}} {yneg -corner tt} 1 1 1 1}
+
 cleanupTests

@@ -148,7 +148,7 @@ test yneg-csv-1 {a condition that the CSV does not hold, a garbled figure and a 
     list \
         [catch {yneg::op_row $op_csv tt 125 1.8 cross} message] [string match {*no row at tt, 125 C, 1.8 V*} $message] \
         [catch {yneg::op_row [csv_variant garbled [list ,$value, ,${value}x,]] tt 27 1.8 cross} message] \
-        [string match {*not a number*} $message] \
+        [string match {*not a finite decimal number*} $message] \
         [catch {yneg::op_row [csv_variant short [list ,$value, ,]] tt 27 1.8 cross} message] \
         [string match {*fields for*} $message]
 } -result {1 1 1 1 1 1}
@@ -186,6 +186,96 @@ test yneg-command-4 {a missing extracted netlist and an unreachable current each
         [refusal {*no physical solution: g_m4/I *above the M4 unit's weak-inversion ceiling*} yneg -goal flicker -current 0.05 -extracted none -csv $op_csv]
 } -result {{1 1 0} {1 1 0}}
 
+# The summary against the CSV
+
+# The rounded cell's current and the present one are M5 units times the M5
+# unit current of the crossing row, and the share is over the crossing row's
+# M3 current, for both goals
+test yneg-summary-1 {the summary lines agree with the op CSV at both goals} -body {
+    set results {}
+    foreach goal {im3 flicker} {
+        lassign [norma_run yneg -goal $goal -flo 0.9e9 -extracted none -csv $op_csv] code output
+        regexp -line {M5 units a side\s+(\d+)\s+\(now (\d+)\)} $output -> n5 n5_now
+        regexp -line {Yneg current a side\s+([0-9.]+) mA \(now ([0-9.]+) mA\)} $output -> current current_now
+        regexp -line {share of the M3 current a side\s+([0-9.]+) %} $output -> share
+        set i5 [dict get $row m5_id_ma]
+        lappend results $code [expr {$n5_now == [dict get $present m5]}] \
+            [expr {abs($current_now - $n5_now * $i5) <= 0.00006}] \
+            [expr {abs($current - $n5 * $i5) <= 0.00006}] \
+            [expr {abs($share - 100.0 * $current / [dict get $row i_m3_ma]) <= 0.06}]
+    }
+    set results
+} -result {0 1 1 1 1 0 1 1 1 1}
+
+# Bad inputs, each refused in one line before anything is simulated: the
+# given CSV does not exist, so op would run if the command got that far
+
+proc one_line_refusal {pattern args} {
+    lassign [norma_run {*}$args] code output
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $code [string match $pattern $output] [llength [split [string trim $output] \n]] \
+        [string match {*running op*} $output]
+}
+
+proc netlist_variant {name text} {
+    set path [file join [scratch_dir yneg_netlists] $name.spice]
+    set fd [open $path w]
+    puts -nonewline $fd $text
+    close $fd
+    return $path
+}
+
+test yneg-input-1 {a folder or an empty name for -csv or -extracted, and a netlist cut short, are refused} -body {
+    set missing [file join $op_dir nowhere op.csv]
+    set short [netlist_variant short [regsub {\.ends.*$} [norma::read_file [file join $::root netlist norma_yneg.spice]] {}]]
+    list \
+        [one_line_refusal {norma: -csv needs a file name} yneg -goal im3 -extracted none -csv ""] \
+        [one_line_refusal {norma: -csv * is a folder, not a file} yneg -goal im3 -extracted none -csv $op_dir] \
+        [one_line_refusal {norma: -extracted * is a folder, not a netlist} yneg -goal im3 -extracted $op_dir -csv $missing] \
+        [one_line_refusal {norma: *short.spice*ends*} yneg -goal im3 -extracted $short -csv $missing]
+} -result {{1 1 1 0} {1 1 1 0} {1 1 1 0} {1 1 1 0}}
+
+test yneg-input-2 {NaN, Inf, 0x10 and 0 in the op CSV are refused, not read as numbers} -body {
+    set first [lindex [split [norma::read_file $op_csv] \n] 1]
+    set value [lindex [split $first ,] 16]
+    set name [lindex [split [lindex [split [norma::read_file $op_csv] \n] 0] ,] 16]
+    lmap {bad why} {NaN "is 'NaN' at *, not a finite decimal number" Inf "is 'Inf' at *, not a finite decimal number"
+            0x10 "is '0x10' at *, not a finite decimal number" 0 "is exactly 0 at *"} {
+        one_line_refusal "norma: *: $name $why*" \
+            yneg -goal im3 -extracted none -csv [csv_variant bad_$bad [list ,$value, ,$bad,]]
+    }
+} -result {{1 1 1 0} {1 1 1 0} {1 1 1 0} {1 1 1 0}}
+
+test yneg-input-3 {ngspice missing from PATH is named, in op, in yneg and in the post step} -body {
+    set empty [scratch_dir no_tools]
+    set results {}
+    foreach arguments [list [list op -corners tt -temps 27 -csv [file join $empty op.csv]] \
+            [list yneg -goal im3 -extracted none -csv $op_csv]] {
+        set status [catch {exec env PATH=$empty [info nameofexecutable] [file join $::root norma.tcl] {*}$arguments 2>@1} output]
+        regsub {\nchild process exited abnormally$} $output {} output
+        lappend results $status [string trim $output]
+    }
+    set results
+} -result {1 {norma: ngspice is not on PATH} 1 {norma: ngspice is not on PATH}}
+
+# A CSV that can't serve is run again, and the reason is printed
+
+test yneg-rerun-1 {a CSV older than the sizes is run again, with its reason} -body {
+    set dir [scratch_dir yneg_stale]
+    set csv [file join $dir op.csv]
+    file copy $op_csv $csv
+    file mtime $csv [expr {[file mtime [file join $::root design sizes.tcl]] - 100}]
+    lassign [norma_run yneg -goal im3 -extracted none -csv $csv] code output
+    list $code [string match "*running op at tt, 27 C, 1.8 V in $dir/yneg, since $csv is older than sizes.tcl, and $dir/yneg/op.csv is missing*" $output] \
+        [file exists [file join $dir yneg op.csv]] [string match {*sizes for norma_yneg*} $output]
+} -result {0 1 1 1}
+
+test yneg-rerun-2 {a CSV with a garbled header is run again, with its reason} -body {
+    set dir [file dirname [csv_variant header {m1_gm_ms, m1_gm_mS,}]]
+    lassign [norma_run yneg -goal im3 -extracted none -csv [file join $dir header.csv]] code output
+    list $code [string match "*running op at tt, 27 C, 1.8 V in $dir/yneg, since $dir/header.csv has a garbled header, without the column 'm1_gm_ms'*" $output]
+} -result {0 1}
+
 # The admittance bench's post step, run as signoff runs it
 
 proc post_run {dir args} {
@@ -204,6 +294,7 @@ proc post_run {dir args} {
     set code 0
     if {$status} {
         set code [expr {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : -1}]
+        regsub {\nchild process exited abnormally$} $output {} output
     }
     list $code $output
 }
@@ -219,12 +310,45 @@ test yneg-post-1 {the post step prints the model, the plain form and both errors
         [regexp -line {^model_c_neg_ff = [0-9.e+-]+$} $output] [regexp -line {^plain_g_neg_ms = [0-9.e+-]+$} $output]
 } -result {0 1 1 1 1}
 
+# Logs that hold the model's own figures, and the same figures with known
+# offsets: a probe 1.1 times the model is 1/11 = 9.091% away, 0.8 times is
+# 25%, 1.25 times is 20% and 0.5 times is 100%
+proc post_log {name factors} {
+    set wiring [wiring::lump [file join $::root netlist norma_yneg.spice]]
+    set omega [expr {2.0 * acos(-1) * 0.9e9}]
+    set model [yneg::nodal [yneg::present_cell $::unit $::present [yneg::source_of $wiring]] $wiring $omega]
+    set dir [scratch_dir yneg_post_$name]
+    set fd [open [file join $dir run.log] w]
+    foreach name {g_neg_ms c_neg_ff g_cm_ms c_cm_ff} value $model scale {1e3 1e15 1e3 1e15} factor $factors {
+        puts $fd [format "%s = %.9e" $name [expr {$value * $scale * $factor}]]
+    }
+    close $fd
+    return $dir
+}
+
+proc post_errors {output} {
+    lmap name {g_neg c_neg g_cm c_cm} {
+        if {![regexp -line "^${name}_error_pct = (\\S+)$" $output -> value]} {
+            error "no ${name}_error_pct in '$output'"
+        }
+        set value
+    }
+}
+
+test yneg-post-3 {the post step's errors are 0 on the model's own figures and the known offsets on shifted ones} -body {
+    lassign [post_run [post_log own {1 1 1 1}]] code own
+    lassign [post_run [post_log shifted {1.1 0.8 1.25 0.5}]] code_shifted shifted
+    list $code [lmap value [post_errors $own] {expr {abs($value) < 1e-4}}] \
+        $code_shifted [post_errors $shifted]
+} -result {0 {1 1 1 1} 0 {9.091 25 20 100}}
+
 test yneg-post-2 {a run without its folder, with another resistor corner or without its log fails} -body {
     set empty [scratch_dir yneg_post_empty]
     list \
         [lindex [post_run $post_dir SIGNOFF_DIR=] 0] \
         [lindex [post_run $post_dir SIGNOFF_RES=high] 0] \
-        [lindex [post_run $empty] 0]
-} -result {1 1 1}
+        [lindex [post_run $empty] 0] \
+        [post_run $post_dir PATH=[scratch_dir yneg_post_no_tools]]
+} -result {1 1 1 {1 {admittance model: ngspice is not on PATH}}}
 
 cleanupTests

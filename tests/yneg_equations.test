@@ -188,6 +188,85 @@ test yneg_equations-26 {the M5 source wiring lowers the cell's current} -body {
     list [format %.5f [expr {[dict get $cell current] * 1e3}]] [format %.3f [dict get $cell n5]]
 } -result {0.38156 32.003}
 
+# Every Taylor term at work. g_m1 = g_m3 = 1 mS and R_L = 2 kohm, so M1's
+# drain ratio 1 - g_m1 R_L is -1. M3 {k30 k21 k12 k03} = {2 0.5 0.5 0.125} and
+# M1 = {0.2 -0.2 0.1 0}. At D = 0.5 mS the ratio g_m3/D is 2, so
+#   P3(-2) = 2 - 1 + 2 - 1 = 2,  P1(-1) = 0.2 + 0.2 + 0.1 = 0.5,
+#   g_m1 P3 + (D - g_m1) 8 P1 = 1e-3 * 2 - 0.5e-3 * 8 * 0.5 = 0.
+# Below 0.5 mS the balance is negative throughout (-0.0117 at 0.3 mS), so this
+# is the first root. With either drain ratio's sign flipped, P1(+1) = 0.1 or
+# P3(+2) = 6, and the root moves.
+test yneg_equations-28 {the root of (15) with every third-order term, both devices} -body {
+    near [eq::im3_root 1e-3 1e-3 2000 {2 0.5 0.5 0.125} {0.2 -0.2 0.1 0} 333] 0.5e-3 1e-9
+} -result 1
+
+# The same point from an op row, R_L = (1.8 - 0.8) V / (1.0 mA / 2) = 2 kohm:
+# G_neg = (0.5 - 1 - 0.2)/2 = -0.35 mS
+test yneg_equations-29 {(18) from an op row with every third-order term} -body {
+    set row {m1_gm_ms 1 m3_gm_ms 1 m3_gds_ms 0.2 c_tail_ff 100 vdd 1.8 v_if_v 0.8 i_loads_ma 1.0
+        m3_k30 2 m3_k21 0.5 m3_k12 0.5 m3_k03 0.125 m1_k30 0.2 m1_k21 -0.2 m1_k12 0.1 m1_k03 0}
+    lassign [yneg::im3_target $row 400] g c
+    list [near $g -0.35e-3 1e-6] [near $c -50e-15 1e-9]
+} -result {1 1}
+
+# Rounding and the supply wiring
+
+set supplied [dict merge $wiring {m5_source_ohm 70.0}]
+
+proc distance_of {n4 cs_units target wiring} {
+    lassign $target gt ct
+    set cell [yneg::cell $::unit $n4 [expr {$cs_units * [dict get $::unit mim]}] "" $::counts 70.0]
+    lassign [yneg::nodal $cell $wiring $::omega] g c
+    expr {max(abs($g - $gt) / abs($gt), abs($c - $ct) / abs($ct))}
+}
+
+test yneg_equations-30 {inversion round trip of the nodal form with the M5 supply wiring} -body {
+    set solution [yneg::invert {-1.5e-3 -60e-15} $unit "" $counts $supplied $omega]
+    lassign [dict get $solution nodal] n4 cs
+    set cell [yneg::cell $unit $n4 $cs "" $counts 70.0]
+    lassign [yneg::nodal $cell $supplied $omega] g c
+    list [near $g -1.5e-3 1e-4] [near $c -60e-15 1e-4]
+} -result {1 1}
+
+# The four even pairs around the solution are scored here with the supply
+# wiring, apart from yneg::rounded; it must return the nearest with its score.
+# Targets on both sides of a pair's midpoint, so that the nearest neighbour
+# lies below the solution in one and above it in the other.
+test yneg_equations-31 {the rounded pair is the nearest of its four even neighbours} -body {
+    set results {}
+    foreach target {{-1.5e-3 -60e-15} {-1.9e-3 -75e-15}} {
+        set solution [dict get [yneg::invert $target $unit "" $counts $supplied $omega] nodal]
+        lassign $solution n4 cs
+        set scores {}
+        foreach n4_even [yneg::even_neighbours $n4] {
+            foreach cs_even [yneg::even_neighbours [expr {$cs / [dict get $unit mim]}]] {
+                lappend scores [list $n4_even $cs_even [distance_of $n4_even $cs_even $target $supplied]]
+            }
+        }
+        set best [lindex [lsort -real -index 2 $scores] 0]
+        set worst [lindex [lsort -real -index 2 $scores] end]
+        lassign [yneg::rounded $solution $target $unit "" $counts $supplied $omega] n4_round cs_round distance
+        lappend results [expr {[llength $scores] == 4}] \
+            [expr {[list $n4_round $cs_round] eq [lrange $best 0 1]}] \
+            [near $distance [lindex $best 2] 1e-9] [expr {[lindex $worst 2] > [lindex $best 2]}]
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1}
+
+# 10 uA a unit of M5 here, so that M5 units times the unit current (32 units,
+# 0.32 mA now; 70 units, 0.70 mA rounded) stands apart from M4 units times
+# theirs (12 x 32.03 uA = 0.384 mA). The share is over the crossing row's M3
+# current, 1.75 mA: 40%.
+test yneg_equations-32 {the sizes summary from the M5 units, in mA, over the M3 current at the crossing} -body {
+    set ten [dict merge $unit {i5 10e-6}]
+    set present {m4 12 m5 32 cs 8 cc 4 rg 1}
+    set cross {lo cross i_m3_ma 1.75 i_m1_ma 0.7}
+    set summary [yneg::sizes_summary 26 10 {n5 69.2} $ten $present $cross]
+    list [dict get $summary n5] [format %.4f [dict get $summary current_ma]] [format %.4f [dict get $summary present_ma]] \
+        [format %.2f [dict get $summary share_pct]] \
+        [lindex [refused {yneg::sizes_summary 26 10 {n5 69.2} $ten $present {lo peak i_m3_ma 1.9}}] 0]
+} -result {70 0.7000 0.3200 40.00 1}
+
 proc refused_as {pattern script} {
     lassign [uplevel 1 [list refused $script]] code message
     list $code [string match $pattern $message]
