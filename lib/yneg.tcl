@@ -597,7 +597,7 @@ proc yneg::report {goal equation corner temp vdd flo row target unit current cou
     append text [format "  %-34s %6d   (now %d)\n" "Cs units" $cs_even [dict get $present cs]]
     append text [format "  %-34s %6d   (now %d)\n" "M5 units a side" [dict get $sizes n5] $n5_present]
     append text [format "  %-34s %8.4f mA (now %.4f mA)\n" "Yneg current a side" [dict get $sizes current_ma] [dict get $sizes present_ma]]
-    append text [format "  %-34s %8.1f %%\n" "share of the M3 current a side" [dict get $sizes share_pct]]
+    append text [format "  %-34s %8.1f %%\n" "share of the M3 current, LO crossing" [dict get $sizes share_pct]]
     append text "\n"
     set present_cell [present_cell $unit $present [source_of $wiring]]
     set rounded_plain [cell $unit $n4_even [expr {$cs_even * $mim}] $current $counts]

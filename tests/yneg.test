@@ -195,9 +195,11 @@ test yneg-summary-1 {the summary lines agree with the op CSV at both goals} -bod
     set results {}
     foreach goal {im3 flicker} {
         lassign [norma_run yneg -goal $goal -flo 0.9e9 -extracted none -csv $op_csv] code output
-        regexp -line {M5 units a side\s+(\d+)\s+\(now (\d+)\)} $output -> n5 n5_now
-        regexp -line {Yneg current a side\s+([0-9.]+) mA \(now ([0-9.]+) mA\)} $output -> current current_now
-        regexp -line {share of the M3 current a side\s+([0-9.]+) %} $output -> share
+        if {![regexp -line {M5 units a side\s+(\d+)\s+\(now (\d+)\)} $output -> n5 n5_now]
+                || ![regexp -line {Yneg current a side\s+([0-9.]+) mA \(now ([0-9.]+) mA\)} $output -> current current_now]
+                || ![regexp -line {share of the M3 current, LO crossing\s+([0-9.]+) %} $output -> share]} {
+            error "summary lines missing from '$output'"
+        }
         set i5 [dict get $row m5_id_ma]
         lappend results $code [expr {$n5_now == [dict get $present m5]}] \
             [expr {abs($current_now - $n5_now * $i5) <= 0.00006}] \

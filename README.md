@@ -25,6 +25,6 @@ The project needs ngspice, Magic, netgen, KLayout, Tcl 8.6 and the sky130A kit u
 | `tclsh norma.tcl tile yneg` | builds the layouts, then runs DRC, LVS and extraction |
 | `tclsh norma.tcl bench admittance -corners "tt ss"` | runs one bench through `signoff sim` at the given corners (`-schematic 1` for the schematic) |
 
-The commands `mc` and `views` are not built yet. `yneg` runs `op` at its condition when `build/op/op.csv` is missing, older than the sizes or without that condition. The extracted netlist comes from `signoff extract signoff/norma_mixer.toml norma_yneg`.
+`tclsh norma.tcl help` lists the commands, and `-h` after a command prints its usage. Lists can be typed as in the table or with braces, as `-corners {tt ss}`, in Tcl's manner. The commands `mc` and `views` are not built yet. `yneg` runs `op` at its condition when `build/op/op.csv` is missing, older than the sizes or without that condition. The extracted netlist comes from `signoff extract signoff/norma_mixer.toml norma_yneg`.
 
 `tclsh benches/op_benchmark.tcl` times `op` over the five corners and three temperatures against one ngspice process a condition that loads `.lib sky130.lib.spice`.

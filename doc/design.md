@@ -313,7 +313,7 @@ The 111 fF from each source node to the supplies is mostly the MiM bottom plates
 
 The inversion starts from the plain form with g_ds5 = 0 in closed form, x = G_neg/(ωC_neg), C_ds5 + 2C_s = -2C_neg(1 + x²) and g_m4 = ωC/x. A damped Newton iteration on the M4 count and C_s then meets the target with the plain form and g_ds5, and a second one, started from the first, meets it with the nodal form. Each step is halved until the error falls, and a run stops with an error after 50 steps. Both converged in 2 and 5 steps at tt. A target with a part at or above zero, a solution with C_s at or below zero, and a g_m4/I at or above the M4 unit's weak-inversion ceiling each stop with "no physical solution" and exit 1. The ceiling is the largest g_m/I_D of a unit whose source-gate voltage `op` sweeps from 0.05 to 1.0 V at M4's drain and source voltages, 24.9/V at tt, 27 C, against 8.9/V at the Yneg bias.
 
-By default each M4 unit keeps the current that `op` gave it, so the current follows the count. `-current` holds the Yneg current of a side instead. The unit's g_m then follows its current density by g_m/I = ceiling·2/(1 + sqrt(1 + 4·IC)), calibrated at `op`'s own point, and the conductances of the unit's matrix scale with it. Against a DC sweep of one unit at the M4 bias, in `tests/yneg.test`, the ratio of g_m to its value at `op`'s density came within 1.5% at half and 1.7% at a quarter of that density, and 6.1% high at twice it, where the interpolation leaves out the kit model's mobility and velocity loss. The last case is kept as a listed miss, skipped in CI under the constraint `knownMiss`. The counts are rounded to even numbers, taking the neighbouring pair of M4 and Cs counts nearest the target.
+By default each M4 unit keeps the current that `op` gave it, so the current follows the count. `-current` holds the Yneg current of a side instead. The unit's g_m then follows its current density by g_m/I = ceiling·2/(1 + sqrt(1 + 4·IC)), calibrated at `op`'s own point, and the conductances of the unit's matrix scale with it. Against a DC sweep of one unit at the M4 bias, in `tests/yneg.test`, the ratio of g_m to its value at `op`'s density came within 1.5% at half and 1.7% at a quarter of that density, and 6.1% high at twice it, where the interpolation leaves out the kit model's mobility and velocity loss. The last case is kept as a listed miss, skipped in CI under the constraint `knownMiss`. The counts are rounded to even numbers, taking the pair of even neighbouring M4 and Cs counts whose nodal form, with the supply wiring, is nearest the target. The summary gives the rounded cell's current as its M5 units times the M5 unit current, and its share of one side's M3 current at the LO crossing for both goals, since the cell's current is set at the crossing and the unit figures come from that row.
 
 ### Sizes at tt
 
