@@ -914,6 +914,30 @@ proc op::grid {corners temps vdds top jobs} {
     if {[llength $rows] != $expected} {
         norma::fail "ngspice printed [llength $rows] conditions of $expected"
     }
+    # each condition exactly once, so that one printed twice can't stand in
+    # for one that is missing
+    set seen {}
+    foreach row $rows {
+        dict with row {
+            set key [list $corner [format %g $vdd] [format %g $temp] $lo]
+        }
+        if {[dict exists $seen $key]} {
+            norma::fail "ngspice printed the condition [join $key {, }] twice"
+        }
+        dict set seen $key 1
+    }
+    foreach corner $corners {
+        foreach vdd $vdds {
+            foreach temp $temps {
+                foreach {lo offset} $op::states {
+                    set key [list $corner [format %g $vdd] [format %g $temp] $lo]
+                    if {![dict exists $seen $key]} {
+                        norma::fail "ngspice printed no condition [join $key {, }]"
+                    }
+                }
+            }
+        }
+    }
     return [with_margins $rows]
 }
 

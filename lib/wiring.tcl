@@ -2,19 +2,31 @@
 
 namespace eval wiring {
     variable nets {ta tb ga gb sa sb}
+    variable runs 0
 }
 
-# Elements of one subcircuit of a SPICE netlist, continuation lines joined, as
-# a list of {name nodes parameters}; a line that can't be read fails
+# Pins and elements of one subcircuit of a SPICE netlist, continuation lines
+# joined, the elements as a list of {name nodes parameters}. A line that can't
+# be read fails, and so does any subcircuit without its .ends, since a
+# netlist cut short would give wrong figures.
 proc wiring::read_subckt {path cell} {
-    set text [norma::read_file $path]
-    regsub -all {\n\+} $text { } text
-    set inside 0
+    # each element with the number of its first line
+    set lines {}
+    set number 0
+    foreach line [split [norma::read_file $path] \n] {
+        incr number
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+        } else {
+            lappend lines [list $number $line]
+        }
+    }
+
+    set open ""
     set found 0
     set elements {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
+    foreach entry $lines {
+        lassign $entry number line
         set line [string trim $line]
         if {$line eq "" || [string match {\**} $line]} {
             continue
@@ -22,18 +34,27 @@ proc wiring::read_subckt {path cell} {
         set words [regexp -all -inline {\S+} $line]
         set head [string tolower [lindex $words 0]]
         if {$head eq ".subckt"} {
-            if {[lindex $words 1] eq $cell} {
-                set inside 1
+            if {$open ne ""} {
+                norma::fail "$path, line $number: subcircuit [lindex $words 1] opens before $open ends"
+            }
+            set open [lindex $words 1]
+            if {$open eq $cell} {
+                if {$found} {
+                    norma::fail "$path, line $number: subcircuit $cell is defined twice"
+                }
                 set found 1
                 set pins [lrange $words 2 end]
             }
             continue
         }
         if {$head eq ".ends"} {
-            set inside 0
+            set open ""
             continue
         }
-        if {!$inside} {
+        if {$head eq ".end"} {
+            break
+        }
+        if {$open ne $cell} {
             continue
         }
         set nodes {}
@@ -48,6 +69,9 @@ proc wiring::read_subckt {path cell} {
             }
         }
         lappend elements [list [lindex $words 0] $nodes $parameters]
+    }
+    if {$open ne ""} {
+        norma::fail "$path: subcircuit $open has no .ends, so the netlist is cut short"
     }
     if {!$found} {
         norma::fail "$path holds no subcircuit $cell"
@@ -73,27 +97,135 @@ proc wiring::net_of {node} {
     return $net
 }
 
-# Potentials and terminal conductances of one net's resistor network between
-# groups of pieces (the hub, the M4 terminals, the Cc plates of a tail): for
-# each group in turn at 1 V and the others at 0, the potential of every piece
-# by conjugate gradients with a diagonal preconditioner, and the current
-# leaving each group. Returns {matrix potentials}: matrix row j, column k is
-# the current leaving group j with group k at 1 V, so -matrix(j,k) is the
-# conductance between the two; potentials holds a dict of pieces for each k.
-# edges is a list of {piece piece ohm}.
-proc wiring::solve_groups {net edges groups} {
+# Potentials and terminal conductances of resistor networks between groups
+# of pieces (the hub, the M4 terminals, the Cc plates of a tail), all solved
+# by one ngspice .op run. problems is a dict of name -> {edges groups}, edges
+# a list of {piece piece ohm}. For each name the result is {matrix
+# potentials}: matrix row j, column k is the current leaving group j with
+# group k at 1 V and the others at 0, so -matrix(j,k) is the conductance
+# between the two, and potentials holds a dict of pieces for each k. A piece
+# that no resistor joins to a group is left out.
+proc wiring::solve {problems source} {
+    if {![dict size $problems]} {
+        return {}
+    }
+    set lines {}
+    set expected {}
+    set copy 0
+    set plans {}
+    dict for {name problem} $problems {
+        lassign $problem edges groups
+        lassign [network $name $edges $groups] owner free reached
+        set slot {}
+        foreach piece $free {
+            dict set slot $piece [dict size $slot]
+        }
+
+        # one copy of the network for each group at 1 V but the last, whose
+        # column follows from the others
+        set copies {}
+        for {set k 0} {$k < [llength $groups] - 1} {incr k} {
+            lappend copies $copy
+            for {set j 0} {$j < [llength $groups]} {incr j} {
+                lappend lines "vx${copy}g$j x${copy}g$j 0 [expr {$j == $k ? 1 : 0}]"
+                lappend expected vx${copy}g$j#branch
+            }
+            foreach piece $free {
+                lappend expected x${copy}p[dict get $slot $piece]
+            }
+            set number 0
+            foreach edge $edges {
+                lassign $edge a b ohm
+                if {![dict exists $reached $a]} {
+                    continue
+                }
+                set node_a [node $copy $a $owner $slot]
+                set node_b [node $copy $b $owner $slot]
+                if {$node_a ne $node_b} {
+                    lappend lines "rx${copy}n$number $node_a $node_b [format %.17g $ohm]"
+                    incr number
+                }
+            }
+            incr copy
+        }
+        dict set plans $name [list $owner $free $copies]
+    }
+
+    set figures [run_deck $source [join $lines \n] $expected]
+
+    set results {}
+    dict for {name plan} $plans {
+        lassign $plan owner free copies
+        set groups [lindex [dict get $problems $name] 1]
+        set matrix {}
+        set potentials {}
+        set k 0
+        foreach copy $copies {
+            set potential {}
+            dict for {piece group} $owner {
+                dict set potential $piece [expr {$group == $k ? 1.0 : 0.0}]
+            }
+            set index 0
+            foreach piece $free {
+                # rounding leaves a potential a hair outside 0 to 1
+                set value [dict get $figures x${copy}p$index]
+                dict set potential $piece [expr {min(1.0, max(0.0, $value))}]
+                incr index
+            }
+            set currents {}
+            for {set j 0} {$j < [llength $groups]} {incr j} {
+                lappend currents [expr {-[dict get $figures vx${copy}g$j#branch]}]
+            }
+            lappend matrix $currents
+            lappend potentials $potential
+            incr k
+        }
+
+        # with every group at 1 V the potentials are 1 everywhere and no
+        # current flows
+        set last {}
+        foreach piece [dict keys [lindex $potentials 0]] {
+            set sum 1.0
+            foreach potential $potentials {
+                set sum [expr {$sum - [dict get $potential $piece]}]
+            }
+            dict set last $piece [expr {min(1.0, max(0.0, $sum))}]
+        }
+        lappend potentials $last
+        set currents {}
+        for {set j 0} {$j < [llength $groups]} {incr j} {
+            set sum 0.0
+            foreach column $matrix {
+                set sum [expr {$sum - [lindex $column $j]}]
+            }
+            lappend currents $sum
+        }
+        lappend matrix $currents
+
+        # the matrix was filled by columns
+        set transposed {}
+        for {set j 0} {$j < [llength $groups]} {incr j} {
+            lappend transposed [lmap column $matrix {lindex $column $j}]
+        }
+        dict set results $name [list $transposed $potentials]
+    }
+    return $results
+}
+
+# A net's resistor network checked and trimmed to what the terminal groups
+# reach: {owner free reached}, owner mapping each terminal piece to its
+# group, free the other pieces reached
+proc wiring::network {net edges groups} {
     set neighbours {}
     foreach edge $edges {
         lassign $edge a b ohm
         if {$ohm <= 0} {
             norma::fail "$net: resistor of $ohm ohm between $a and $b"
         }
-        if {$a eq $b} {
-            continue
+        if {$a ne $b} {
+            dict lappend neighbours $a $b
+            dict lappend neighbours $b $a
         }
-        set g [expr {1.0 / $ohm}]
-        dict lappend neighbours $a [list $b $g]
-        dict lappend neighbours $b [list $a $g]
     }
     set owner {}
     set index 0
@@ -114,7 +246,8 @@ proc wiring::solve_groups {net edges groups} {
         incr index
     }
 
-    # pieces reached from the terminals; the rest carry no terminal
+    # An island that no terminal reaches would leave ngspice a singular
+    # matrix, so only the pieces reached from the terminals are kept.
     set reached $owner
     set queue [dict keys $owner]
     while {[llength $queue]} {
@@ -123,8 +256,7 @@ proc wiring::solve_groups {net edges groups} {
         if {![dict exists $neighbours $piece]} {
             continue
         }
-        foreach pair [dict get $neighbours $piece] {
-            set next [lindex $pair 0]
+        foreach next [dict get $neighbours $piece] {
             if {![dict exists $reached $next]} {
                 dict set reached $next -1
                 lappend queue $next
@@ -132,142 +264,114 @@ proc wiring::solve_groups {net edges groups} {
         }
     }
     set free {}
-    set slot {}
-    foreach piece [dict keys $reached] {
-        if {![dict exists $owner $piece]} {
-            dict set slot $piece [llength $free]
+    dict for {piece group} $reached {
+        if {$group < 0} {
             lappend free $piece
         }
     }
-    set diagonal {}
-    foreach piece $free {
-        set sum 0.0
-        foreach pair [dict get $neighbours $piece] {
-            set sum [expr {$sum + [lindex $pair 1]}]
-        }
-        lappend diagonal $sum
-    }
-
-    # the last group's column follows from the others, since potentials with
-    # every group at 1 V are 1 everywhere and no current flows
-    set matrix {}
-    set potentials {}
-    for {set k 0} {$k < [llength $groups] - 1} {incr k} {
-        set b {}
-        foreach piece $free {
-            set sum 0.0
-            foreach pair [dict get $neighbours $piece] {
-                lassign $pair next g
-                if {[dict exists $owner $next] && [dict get $owner $next] == $k} {
-                    set sum [expr {$sum + $g}]
-                }
-            }
-            lappend b $sum
-        }
-        set x [expr {[llength $free] ? [cg $free $slot $neighbours $diagonal $b $net] : {}}]
-        set potential {}
-        dict for {piece group} $owner {
-            dict set potential $piece [expr {$group == $k ? 1.0 : 0.0}]
-        }
-        # rounding leaves a potential a hair outside 0 to 1
-        foreach piece $free value $x {
-            dict set potential $piece [expr {min(1.0, max(0.0, $value))}]
-        }
-        set currents [lrepeat [llength $groups] 0.0]
-        dict for {piece group} $owner {
-            if {![dict exists $neighbours $piece]} {
-                continue
-            }
-            foreach pair [dict get $neighbours $piece] {
-                lassign $pair next g
-                set current [expr {$g * ([dict get $potential $piece] - [dict get $potential $next])}]
-                lset currents $group [expr {[lindex $currents $group] + $current}]
-            }
-        }
-        lappend matrix $currents
-        lappend potentials $potential
-    }
-    set last {}
-    foreach piece [dict keys [lindex $potentials 0]] {
-        set sum 1.0
-        foreach potential $potentials {
-            set sum [expr {$sum - [dict get $potential $piece]}]
-        }
-        dict set last $piece [expr {min(1.0, max(0.0, $sum))}]
-    }
-    lappend potentials $last
-    set currents {}
-    for {set j 0} {$j < [llength $groups]} {incr j} {
-        set sum 0.0
-        foreach column $matrix {
-            set sum [expr {$sum - [lindex $column $j]}]
-        }
-        lappend currents $sum
-    }
-    lappend matrix $currents
-
-    # the matrix was filled by columns
-    set transposed {}
-    for {set j 0} {$j < [llength $groups]} {incr j} {
-        lappend transposed [lmap column $matrix {lindex $column $j}]
-    }
-    list $transposed $potentials
+    list $owner $free $reached
 }
 
-proc wiring::cg {free index neighbours diagonal b net} {
-    set n [llength $free]
-    set limit [expr {10 * $n + 100}]
-    set x [lrepeat $n 0.0]
-    set r $b
-    set z [lmap ri $r di $diagonal {expr {$ri / $di}}]
-    set p $z
-    set rz 0.0
-    set norm_b 0.0
-    foreach ri $r zi $z {
-        set rz [expr {$rz + $ri * $zi}]
-        set norm_b [expr {$norm_b + $ri * $ri}]
+# The deck's node of a piece in one copy: a terminal group's node, or the
+# piece's own
+proc wiring::node {copy piece owner slot} {
+    if {[dict exists $owner $piece]} {
+        return x${copy}g[dict get $owner $piece]
     }
-    if {$norm_b == 0} {
-        return $x
+    return x${copy}p[dict get $slot $piece]
+}
+
+# Runs a deck of resistors and sources with one ngspice .op and returns its
+# printed figures as a dict, each of expected being there once and finite.
+# The run's folder goes under build/wiring, named by process so that runs
+# side by side keep apart, and is kept only when the run fails.
+proc wiring::run_deck {source body expected} {
+    variable runs
+    incr runs
+    set dir [file join $norma::root build wiring [file rootname [file tail $source]]_[pid]_$runs]
+    file delete -force $dir
+    file mkdir $dir
+    set deck [file join $dir wiring.sp]
+    set out [file join $dir ngspice.out]
+    set err [file join $dir ngspice.err]
+    set fd [open $deck w]
+    puts $fd "* wiring of $source\n.option klu\n$body"
+    puts $fd ".control\nset num_threads=1\nset numdgt=15\nop\nprint all\n.endc\n.end"
+    close $fd
+    set status 0
+    if {[catch {exec env OMP_NUM_THREADS=1 ngspice -b $deck > $out 2> $err} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status "ngspice exited with [lindex $code 2]"
+        } else {
+            set status "ngspice failed: $message"
+        }
     }
-    for {set step 0} {$step < $limit} {incr step} {
-        # q = A p
-        set q {}
-        foreach piece $free {
-            set i [dict get $index $piece]
-            set sum [expr {[lindex $diagonal $i] * [lindex $p $i]}]
-            foreach pair [dict get $neighbours $piece] {
-                lassign $pair next g
-                if {[dict exists $index $next]} {
-                    set sum [expr {$sum - $g * [lindex $p [dict get $index $next]]}]
+    set output [expr {[file exists $out] ? [norma::read_file $out] : ""}]
+    set errors [expr {[file exists $err] ? [norma::read_file $err] : ""}]
+    set figures [parse $output $errors $status "ngspice on the wiring of $source ($out)" $expected]
+    file delete -force $dir
+    return $figures
+}
+
+# Lines that ngspice prints around the figures and that carry no result
+set wiring::notice_patterns {
+    {^\s*$}
+    {^Note: }
+    {^Circuit: }
+    {^Doing analysis at TEMP}
+    {^Using (KLU|SPARSE)}
+    {^No\. of Data Rows}
+}
+
+# Figures of an ngspice run as a dict. A nonzero status, a line that names
+# an error, a line that is neither a figure nor a known notice, an unknown,
+# repeated or missing figure and one that is not a finite number each fail.
+proc wiring::parse {output errors status source expected} {
+    variable notice_patterns
+    if {$status ne "0"} {
+        norma::fail "$source: $status"
+    }
+    set figures {}
+    foreach {stream text} [list "standard error line" $errors line $output] {
+        set number 0
+        foreach line [split $text \n] {
+            incr number
+            set where "$source, $stream $number"
+            if {[regexp -nocase {error|abort|fatal|warning|can't|cannot|not found|no such|singular} $line]} {
+                norma::fail "$where: [string trim $line]"
+            }
+            if {$stream eq "line" && [regexp {^(\S+) = (\S+)\s*$} $line -> name value]} {
+                if {![regexp {^(x\d+p\d+|x\d+g\d+|vx\d+g\d+#branch)$} $name]} {
+                    norma::fail "$where: unknown figure '$name'"
+                }
+                if {[dict exists $figures $name]} {
+                    norma::fail "$where: figure $name is printed twice"
+                }
+                if {![norma::decimal $value]} {
+                    norma::fail "$where: figure $name is '$value', not a finite number"
+                }
+                dict set figures $name $value
+                continue
+            }
+            set known 0
+            foreach pattern $notice_patterns {
+                if {[regexp $pattern $line]} {
+                    set known 1
+                    break
                 }
             }
-            lappend q $sum
+            if {!$known} {
+                norma::fail "$where: unparsed line '[string trim $line]'"
+            }
         }
-        set pq 0.0
-        foreach pi $p qi $q {
-            set pq [expr {$pq + $pi * $qi}]
-        }
-        set alpha [expr {$rz / $pq}]
-        set x [lmap xi $x pi $p {expr {$xi + $alpha * $pi}}]
-        set r [lmap ri $r qi $q {expr {$ri - $alpha * $qi}}]
-        set norm 0.0
-        foreach ri $r {
-            set norm [expr {$norm + $ri * $ri}]
-        }
-        if {$norm <= 1e-26 * $norm_b} {
-            return $x
-        }
-        set z [lmap ri $r di $diagonal {expr {$ri / $di}}]
-        set rz_next 0.0
-        foreach ri $r zi $z {
-            set rz_next [expr {$rz_next + $ri * $zi}]
-        }
-        set beta [expr {$rz_next / $rz}]
-        set rz $rz_next
-        set p [lmap zi $z pi $p {expr {$zi + $beta * $pi}}]
     }
-    norma::fail "$net: the resistor network did not converge in $limit steps"
+    foreach name $expected {
+        if {![dict exists $figures $name]} {
+            norma::fail "$source: figure $name is missing"
+        }
+    }
+    return $figures
 }
 
 # The wiring of the extracted norma_yneg as eq::yneg_nodal takes it: each
@@ -277,6 +381,7 @@ proc wiring::cg {free index neighbours diagonal b net} {
 # are AC ground, and their own resistance is left out.
 proc wiring::lump {path} {
     variable nets
+    norma::need ngspice
     lassign [read_subckt $path norma_yneg] pins elements
     foreach pin {ta tb} {
         if {$pin ni $pins} {
@@ -376,10 +481,8 @@ proc wiring::lump {path} {
 
     # terminal groups of each net: the hub, the M4 terminals and, on a tail,
     # the Cc plates when they sit apart from both
-    set resistance {}
-    set tails {}
-    set at {}
-    set layout {}
+    set problems {}
+    set attached {}
     foreach net $nets {
         if {![dict exists $groups $net.m4]} {
             norma::fail "$path: no M4 terminal on net $net"
@@ -400,12 +503,43 @@ proc wiring::lump {path} {
         }
         set net_edges [expr {[dict exists $edges $net] ? [dict get $edges $net] : {}}]
         if {![llength $net_edges] || [overlap $hub $device]} {
+            continue
+        }
+        if {$net in {ta tb} && [llength $other] && ![overlap $other [concat $hub $device]]} {
+            dict set problems $net [list $net_edges [list $hub $device $other]]
+            continue
+        }
+        dict set problems $net [list $net_edges [list $hub $device]]
+        if {[llength $other]} {
+            dict set attached $net [list $point $other]
+        }
+    }
+
+    # The M5 sources sit above the vdd pin by the supply wiring, which lowers
+    # the cell's current. Each unit's share is the resistance to all of them
+    # times their count.
+    if {[dict exists $edges vdd] && $m5_count && "vdd" in $pins} {
+        set sources [lsort -unique [dict get $groups vdd.m5]]
+        if {"vdd" ni $sources} {
+            dict set problems vdd [list [dict get $edges vdd] [list [list vdd] $sources]]
+        }
+    }
+
+    set solved [solve $problems $path]
+
+    # lumped figures of each net
+    set resistance {}
+    set tails {}
+    set at {}
+    set layout {}
+    foreach net $nets {
+        if {![dict exists $solved $net]} {
             dict set resistance $net 0.0
             dict set layout $net [list [list $net] {}]
             continue
         }
-        if {$net in {ta tb} && [llength $other] && ![overlap $other [concat $hub $device]]} {
-            lassign [solve_groups $net $net_edges [list $hub $device $other]] matrix potentials
+        lassign [dict get $solved $net] matrix potentials
+        if {[llength $matrix] == 3} {
             set conductances [list [expr {-[lindex $matrix 0 1]}] [expr {-[lindex $matrix 0 2]}] [expr {-[lindex $matrix 1 2]}]]
             # a branch that only rounding gives is no branch
             set largest [tcl::mathfunc::max {*}$conductances]
@@ -413,14 +547,14 @@ proc wiring::lump {path} {
             dict set layout $net [list [list $net $net.d $net.cc] $potentials]
             continue
         }
-        lassign [solve_groups $net $net_edges [list $hub $device]] matrix potentials
         set conductance [expr {-[lindex $matrix 0 1]}]
         if {$conductance <= 0} {
             norma::fail "$net: no current flows from the hub to the M4 terminals"
         }
         dict set resistance $net [expr {1.0 / $conductance}]
         dict set layout $net [list [list $net $net.d] $potentials]
-        if {[llength $other]} {
+        if {[dict exists $attached $net]} {
+            lassign [dict get $attached $net] point other
             set sum 0.0
             foreach piece $other {
                 set sum [expr {$sum + [piece_potential [lindex $potentials 0] $piece]}]
@@ -429,20 +563,14 @@ proc wiring::lump {path} {
         }
     }
 
-    # The M5 sources sit above the vdd pin by the supply wiring, which lowers
-    # the cell's current. Each unit's share is the resistance to all of them
-    # times their count.
+    # supply share of each M5 unit
     set source_ohm 0.0
-    if {[dict exists $edges vdd] && $m5_count && "vdd" in $pins} {
-        set sources [lsort -unique [dict get $groups vdd.m5]]
-        if {"vdd" ni $sources} {
-            lassign [solve_groups vdd [dict get $edges vdd] [list [list vdd] $sources]] matrix
-            set conductance [expr {-[lindex $matrix 0 1]}]
-            if {$conductance <= 0} {
-                norma::fail "vdd: no current flows from the pin to the M5 sources"
-            }
-            set source_ohm [expr {$m5_count / $conductance}]
+    if {[dict exists $solved vdd]} {
+        set conductance [expr {-[lindex [dict get $solved vdd] 0 0 1]}]
+        if {$conductance <= 0} {
+            norma::fail "vdd: no current flows from the pin to the M5 sources"
         }
+        set source_ohm [expr {$m5_count / $conductance}]
     }
 
     # wiring capacitances on the lumped nodes

@@ -8,30 +8,12 @@ sizes::load [file join $::root design sizes.tcl]
 set counts [sizes::core]
 set frequency 0.9e9
 
-# The row of op at tt, 27 C and 1.8 V with the LO at its crossing, run once a
-# test run
+source [file join $::root tests cases op_grid.tcl]
+set scratch [scratch_dir op_crosscheck]
+
+# The row of op at tt, 27 C and 1.8 V with the LO at its crossing
 proc crossing {} {
-    if {[info exists ::crossing]} {
-        return $::crossing
-    }
-    set ::scratch [scratch_dir op_crosscheck]
-    set csv [file join $::scratch op.csv]
-    lassign [norma_run op -corners tt -temps 27 -csv $csv] code output
-    if {$code} {
-        error "op failed: [string range $output end-2000 end]"
-    }
-    set fd [open $csv]
-    set lines [split [string trim [read $fd]] \n]
-    close $fd
-    set header [split [lindex $lines 0] ,]
-    foreach line [lrange $lines 1 end] {
-        set row [concat {*}[lmap name $header value [split $line ,] {list $name $value}]]
-        if {[dict get $row lo] eq "cross"} {
-            set ::crossing $row
-            return $row
-        }
-    }
-    error "op wrote no row at the LO crossing"
+    grid_row tt 27 cross
 }
 
 # Runs a deck of our own with the tt models and the leaf cells of the core
@@ -87,11 +69,11 @@ print gm_ms
 
 # Tail capacitance
 
-# One M3 unit and one switch unit at the crossing's voltages. A terminal's own
+# One M3 unit and two switch units at the crossing's voltages. A terminal's own
 # capacitance is its intrinsic term, its gate overlap (cgdo or cgso, fringe
 # included) and its junction (capbd or capbs). Note that ngspice's cgd and cgs
-# hold the intrinsic part alone. The .ac columns drive the M3 drain and the switch
-# source, every other pin held at AC ground.
+# hold the intrinsic part alone. The .ac columns drive the M3 drain, one switch's
+# source and the other switch's drain, every other pin held at AC ground.
 proc unit_capacitances {} {
     if {[info exists ::unit]} {
         return $::unit
@@ -105,6 +87,9 @@ Vdsw dsw 0 %3$s
 Vgsw gsw 0 %4$s
 Vssw ssw 0 dc %1$s ac 1
 Xsw dsw gsw ssw 0 leaf_nfet
+Vddr ddr 0 dc %3$s ac 1
+Vsdr sdr 0 %1$s
+Xdr ddr gsw sdr 0 leaf_nfet
 .control
 set num_threads=1
 op
@@ -114,7 +99,8 @@ print m3_op_ff sw_op_ff
 ac lin 1 %7$g %7$g
 let m3_ac_ff = imag(-i(vd3)) / %8$g * 1e15
 let sw_ac_ff = imag(-i(vssw)) / %8$g * 1e15
-print m3_ac_ff sw_ac_ff
+let drain_ac_ff = imag(-i(vddr)) / %8$g * 1e15
+print m3_ac_ff sw_ac_ff drain_ac_ff
 .endc} [dict get $row v_tail_v] [dict get $row v_g3_v] [dict get $row v_if_v] \
         [dict get $row v_lo_cm_v] @m.xm3.x0.msky130_fd_pr__nfet_01v8 @m.xsw.x0.msky130_fd_pr__nfet_01v8 \
         $::frequency $omega]]
@@ -138,6 +124,14 @@ test op_crosscheck-3 {M3 drain and switch source capacitances agree with single-
     concat \
         [agree m3_cd_ff [dict get $row m3_cd_ff] [expr {[dict get $::counts m3] * [dict get $unit m3_ac_ff]}] 0.1] \
         [agree m1_cs_ff [dict get $row m1_cs_ff] [expr {[dict get $::counts sw] * [dict get $unit sw_ac_ff]}] 0.1]
+} -result {}
+
+# At the crossing M1 and M2 share their bias. The gate overlap is about a
+# third of the drain's capacitance there, so 5 % tells a drain without it.
+test op_crosscheck-15 {M1 and M2 drain capacitances at the crossing agree with single-unit .ac} -body {
+    set row [crossing]
+    set single [expr {[dict get $::counts sw] * [dict get [unit_capacitances] drain_ac_ff]}]
+    concat [agree m1_cd_ff [dict get $row m1_cd_ff] $single 0.05] [agree m2_cd_ff [dict get $row m2_cd_ff] $single 0.05]
 } -result {}
 
 # M3 Taylor terms
@@ -304,6 +298,33 @@ print cgd_ff
         [agree m4_gds_ms [dict get $row m4_gds_ms] [dict get $figures gds_ms] 0.05] \
         [agree m4_cgs_ff [dict get $row m4_cgs_ff] [dict get $figures cgs_ff] 0.1] \
         [agree m4_cgd_ff [dict get $row m4_cgd_ff] [dict get $figures cgd_ff] 0.3]
+} -result {}
+
+# M4 junctions
+
+# A leaf_pfet has equal drain and source areas and perimeters, so a unit with
+# its drain at op's source node and its source at the tail has op's drain
+# junction on its source pin and op's source junction on its drain pin. The
+# drain, reverse biased by vdd - v_tail against vdd - v_sa, must be the smaller.
+test op_crosscheck-16 {the M4 unit's drain and source junctions agree with a unit whose drain and source are swapped} -body {
+    set row [crossing]
+    set device @m.xm4.x0.msky130_fd_pr__pfet_01v8
+    set swapped [spice junctions [format {.include %s
+Vd d 0 %s
+Vg g 0 0.1
+Vs s 0 %s
+Vb b 0 1.8
+Xm4 d g s b leaf_pfet
+.control
+set num_threads=1
+op
+let drain_ff = %s[capbs] * 1e15
+let source_ff = %s[capbd] * 1e15
+print drain_ff source_ff
+.endc} [file join $::root netlist norma_yneg.spice] [dict get $row v_sa_v] [dict get $row v_tail_v] $device $device]]
+    concat [agree m4_cdb_ff [dict get $row m4_cdb_ff] [dict get $swapped drain_ff] 0.01] \
+        [agree m4_csb_ff [dict get $row m4_csb_ff] [dict get $swapped source_ff] 0.01] \
+        [expr {[dict get $row m4_cdb_ff] < 0.95 * [dict get $row m4_csb_ff] ? {} : "the drain junction is not the smaller"}]
 } -result {}
 
 # M4 unit admittance matrix

@@ -229,7 +229,7 @@ proc netlist_variant {name text} {
 
 test yneg-input-1 {a folder or an empty name for -csv or -extracted, and a netlist cut short, are refused} -body {
     set missing [file join $op_dir nowhere op.csv]
-    set short [netlist_variant short [regsub {\.ends.*$} [norma::read_file [file join $::root netlist norma_yneg.spice]] {}]]
+    set short [netlist_variant short [regsub {\.ends norma_yneg.*$} [norma::read_file [file join $::root netlist norma_yneg.spice]] {}]]
     list \
         [one_line_refusal {norma: -csv needs a file name} yneg -goal im3 -extracted none -csv ""] \
         [one_line_refusal {norma: -csv * is a folder, not a file} yneg -goal im3 -extracted none -csv $op_dir] \
