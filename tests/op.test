@@ -180,7 +180,7 @@ test op-14 {a worker count that is not a positive whole number fails} -body {
 
 # The grid at tt and ff
 
-source [file join $::root tests cases op_grid.tcl]
+source [file join $::root tests op_grid.tcl]
 
 test op-15 {op prints a table a corner, the worst figures and a verdict, and writes every condition} -body {
     lassign [op_grid] code output csv

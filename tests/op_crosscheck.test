@@ -8,7 +8,7 @@ sizes::load [file join $::root design sizes.tcl]
 set counts [sizes::core]
 set frequency 0.9e9
 
-source [file join $::root tests cases op_grid.tcl]
+source [file join $::root tests op_grid.tcl]
 set scratch [scratch_dir op_crosscheck]
 
 # The row of op at tt, 27 C and 1.8 V with the LO at its crossing
