@@ -297,7 +297,7 @@ The plain form is the derived (19) with g_m4 and the M5 figures from `op`. The n
 
 ### Wiring from the extracted cell
 
-Each signal net's resistor network is solved between its terminal groups, each group in turn at 1 V and the others at 0: the hub (the tail pin, the Cc plates of a gate, the Cs plates of a source) and the M4 terminals, and on a tail also the Cc plates, which sit 2.5 ohm from the pin with no direct path to the M4 drains. The conductances between the groups are the lumped resistors, and each wiring capacitance is split over the groups by the potentials of its piece. The supply wiring above the M5 sources, 69.6 ohm per unit, lowers the cell's current by g_m5·R/(1 + (g_m5 + g_mb5)·R), 0.73% at tt, and the M4 unit's figures follow its current. Supplies, `vg4`, `vbp`, the M5 gates and the enable nets are AC ground. Magic names either diffusion of a device the drain, so half of the M4 units in the extracted netlist have their drain on the source net. The lumping takes the diffusion on a tail as the drain.
+Each signal net's resistor network is solved between its terminal groups, each group in turn at 1 V and the others at 0, all of them in one ngspice `.op` run with KLU that holds a copy of a network for each driven group: the hub (the tail pin, the Cc plates of a gate, the Cs plates of a source) and the M4 terminals, and on a tail also the Cc plates, which sit 2.5 ohm from the pin with no direct path to the M4 drains. The conductances between the groups are the lumped resistors, and each wiring capacitance is split over the groups by the potentials of its piece. The supply wiring above the M5 sources, 69.6 ohm per unit, lowers the cell's current by g_m5·R/(1 + (g_m5 + g_mb5)·R), 0.73% at tt, and the M4 unit's figures follow its current. Supplies, `vg4`, `vbp`, the M5 gates and the enable nets are AC ground. Magic names either diffusion of a device the drain, so half of the M4 units in the extracted netlist have their drain on the source net. The lumping takes the diffusion on a tail as the drain.
 
 `yneg -goal im3` on the tt extraction printed this wiring:
 
@@ -360,7 +360,7 @@ Y_cm is printed, not judged. Its conductance is 20% low in the model on the extr
 
 ## Sign-off times
 
-These are the times of `bash .ci/run` on two fresh clones of the commit that brought `yneg` (714b97f), on this machine, from the sign-off's own report. The 2-core run was made under `taskset -c 0,1`, as CI may have 2 cores. The row of our tests was timed apart, with `time tclsh tests/all.tcl` in the work tree (8 cores) and in the 2-core clone. Each admittance run now ends with the model step, which runs `op` at its condition and lumps the extracted netlist's wiring, 2.3 s on one core at tt, of which 1.7 s is the supply net's 10,908 resistors. The planted C_neg fault runs our equation tests in a patched copy.
+These are the times of `bash .ci/run` on two fresh clones of the commit that brought `yneg` (714b97f), on this machine, from the sign-off's own report. The 2-core run was made under `taskset -c 0,1`, as CI may have 2 cores. The row of our tests was timed apart, with `time tclsh tests/all.tcl` in the work tree (8 cores) and in the 2-core clone. Each admittance run now ends with the model step, which runs `op` at its condition and lumps the extracted netlist's wiring, 2.3 s on one core at tt in that commit, of which 1.7 s went to solving the supply net's 10,908 resistors in Tcl. Since 9053eff all the networks are solved by ngspice instead (see "Wiring from the extracted cell"). The model step on the tt extraction, run three times on one otherwise idle core as signoff runs it, took 1.4 to 2.0 s with the Tcl solver (4b19aef) and 0.67 s with ngspice (9053eff), with the same printed figures. The planted C_neg fault runs our equation tests in a patched copy.
 
 | Stage | 8 cores (s) | 2 cores (s) |
 | --- | --- | --- |
