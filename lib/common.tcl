@@ -147,6 +147,18 @@ proc norma::decimal {value} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
 }
 
+# A figure read from a simulator's output added to a dict of figures; one
+# printed twice or not a finite decimal number fails
+proc norma::add_figure {figures where name value} {
+    if {[dict exists $figures $name]} {
+        fail "$where: figure $name is printed twice"
+    }
+    if {![decimal $value]} {
+        fail "$where: figure $name is '$value', not a finite number"
+    }
+    dict set figures $name $value
+}
+
 # Numbers of an option within a range. The range is checked on the scanned
 # value, since Tcl compares "0200" as a string.
 proc norma::check_numbers {option noun values low high unit} {

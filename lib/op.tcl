@@ -713,13 +713,7 @@ proc op::parse {output {status 0} {source ngspice} {errors {}}} {
             if {$name ni $names} {
                 norma::fail "$where: unknown figure '$name'"
             }
-            if {[dict exists $row $name]} {
-                norma::fail "$where: figure $name is printed twice"
-            }
-            if {![norma::decimal $value]} {
-                norma::fail "$where: figure $name is '$value', not a finite number"
-            }
-            dict set row $name $value
+            set row [norma::add_figure $row $where $name $value]
             continue
         }
         if {![notice $line]} {

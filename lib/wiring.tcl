@@ -345,13 +345,7 @@ proc wiring::parse {output errors status source expected} {
                 if {![regexp {^(x\d+p\d+|x\d+g\d+|vx\d+g\d+#branch)$} $name]} {
                     norma::fail "$where: unknown figure '$name'"
                 }
-                if {[dict exists $figures $name]} {
-                    norma::fail "$where: figure $name is printed twice"
-                }
-                if {![norma::decimal $value]} {
-                    norma::fail "$where: figure $name is '$value', not a finite number"
-                }
-                dict set figures $name $value
+                set figures [norma::add_figure $figures $where $name $value]
                 continue
             }
             set known 0

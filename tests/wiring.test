@@ -64,7 +64,7 @@ test wiring-4 {SPICE values with their scale} -body {
     list [wiring::value 4f] [wiring::value 1.0e2] [wiring::value 2MEG] [wiring::value 3m] [lindex [refused {wiring::value 1x}] 0]
 } -result {4e-15 100.0 2000000.0 0.003 1}
 
-# Unequal wiring, worked out by hand
+# Unequal wiring, each figure worked out from the resistor network
 #   ta: pin to drain 8 + 12 = 20 ohm, pin to Cc plate 5 ohm, drain to plate
 #       40 ohm, so tails ta = {0.05 0.2 0.025} S. ta__m sits at 12/20 = 0.6
 #       with the pin at 1 V and at 0.4 with the drain at 1 V, so C1 (5 fF,
