@@ -372,11 +372,15 @@ proc wiring::parse {output errors status source expected} {
 # signal net's resistance from its hub to its M4 terminals, where its other
 # terminals sit along it, and every wiring capacitance, split between the two
 # ends of each net by the potential of its piece. Supplies, bias nets and vg4
-# are AC ground, and their own resistance is left out.
-proc wiring::lump {path} {
+# are AC ground, and their own resistance is left out. subckt is the cell as
+# read_subckt gives it, when the caller has read it already.
+proc wiring::lump {path {subckt {}}} {
     variable nets
     norma::need ngspice
-    lassign [read_subckt $path norma_yneg] pins elements
+    if {![llength $subckt]} {
+        set subckt [read_subckt $path norma_yneg]
+    }
+    lassign $subckt pins elements
     foreach pin {ta tb} {
         if {$pin ni $pins} {
             norma::fail "$path: norma_yneg has no pin $pin"

@@ -391,7 +391,7 @@ proc yneg {args} {
         if {$extracted eq $default_extracted} {
             yneg::extract $extracted
         }
-        wiring::read_subckt $extracted norma_yneg
+        set subckt [wiring::read_subckt $extracted norma_yneg]
     }
     norma::need ngspice
 
@@ -407,7 +407,7 @@ proc yneg {args} {
         set wiring {}
         set wiring_from "none (schematic)"
     } else {
-        set wiring [wiring::lump $extracted]
+        set wiring [wiring::lump $extracted $subckt]
         set wiring_from $extracted
     }
 
