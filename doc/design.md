@@ -329,7 +329,7 @@ By default each M4 unit keeps the current that `op` gave it, so the current foll
 | rounded to even counts (M4, Cs, M5) | | | 34, 8, 90 | | 36, 12, 96 |
 | nodal form at the rounded counts | -1.147 mS, +7.2 fF | | -2.099 mS, -90.9 fF | | -2.461 mS, -53.2 fF |
 
-The wiring of the present layout is held fixed in these figures. With it, the cell needs 1.08 mA a side for the IM3 target, 57% of the M3 current at the peak, far past the 0.25 to 0.5 mA that the current budget gives the cell. The plain form, which knows nothing of the wiring and the extra device terms, would ask for 0.48 mA. The same command with `-extracted none` sizes against the schematic cell and asks for 26 M4 units, 10 Cs units and 0.84 mA. Most of the difference is the 111 fF on each source node and the 13 fF on each gate. So the counts here are the starting point of the redraw, which must cut those parasitics before the current can come down, and `yneg` is run again on the redrawn cell.
+The wiring of the present layout is held fixed in these figures. With it, the cell needs 1.08 mA a side for the IM3 target, 57% of the M3 current at the peak and 63% of it at the LO crossing, where the summary now takes the share (the same command at a2b3692), far past the 0.25 to 0.5 mA that the current budget gives the cell. The plain form, which knows nothing of the wiring and the extra device terms, would ask for 0.48 mA. The same command with `-extracted none` sizes against the schematic cell and asks for 26 M4 units, 10 Cs units and 0.84 mA. Most of the difference is the 111 fF on each source node and the 13 fF on each gate. So the counts here are the starting point of the redraw, which must cut those parasitics before the current can come down, and `yneg` is run again on the redrawn cell.
 
 ### Model against probe
 
