@@ -1,5 +1,7 @@
 # Wiring of the extracted norma_yneg, lumped for the nodal form
 
+source [file join $norma::root lib op.tcl]
+
 namespace eval wiring {
     variable nets {ta tb ga gb sa sb}
     variable runs 0
@@ -291,24 +293,15 @@ proc wiring::run_deck {source body expected} {
     set dir [file join $norma::root build wiring [file rootname [file tail $source]]_[pid]_$runs]
     file delete -force $dir
     file mkdir $dir
-    set deck [file join $dir wiring.sp]
-    set out [file join $dir ngspice.out]
-    set err [file join $dir ngspice.err]
-    set fd [open $deck w]
+    set fd [open [file join $dir wiring.sp] w]
     puts $fd "* wiring of $source\n.option klu\n$body"
     puts $fd ".control\nset num_threads=1\nset numdgt=15\nop\nprint all\n.endc\n.end"
     close $fd
-    set status 0
-    if {[catch {exec env OMP_NUM_THREADS=1 ngspice -b $deck > $out 2> $err} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status "ngspice exited with [lindex $code 2]"
-        } else {
-            set status "ngspice failed: $message"
-        }
-    }
-    set output [expr {[file exists $out] ? [norma::read_file $out] : ""}]
-    set errors [expr {[file exists $err] ? [norma::read_file $err] : ""}]
+    lassign [dict get [op::run_decks [list [list wiring $dir wiring.sp]] 1] wiring] status output errors
+    set out [file join $dir ngspice.out]
+    set fd [open $out w]
+    puts -nonewline $fd $output
+    close $fd
     set figures [parse $output $errors $status "ngspice on the wiring of $source ($out)" $expected]
     file delete -force $dir
     return $figures
