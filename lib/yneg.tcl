@@ -280,6 +280,11 @@ proc yneg::op_row {csv corner temp vdd lo} {
     return $row
 }
 
+# The crossing and peak rows of a condition
+proc yneg::op_rows {csv corner temp vdd} {
+    list [op_row $csv $corner $temp $vdd cross] [op_row $csv $corner $temp $vdd peak]
+}
+
 # Columns of op's figures that the CSV's header lacks
 proc yneg::missing_columns {csv} {
     set header [split [lindex [split [norma::read_file $csv] \n] 0] ,]
@@ -380,8 +385,7 @@ proc yneg {args} {
     }
     lassign [yneg::usable_csv $csv $corner $temp $vdd] found reasons
     if {$found ne ""} {
-        set row_cross [yneg::op_row $found $corner $temp $vdd cross]
-        set row_peak [yneg::op_row $found $corner $temp $vdd peak]
+        lassign [yneg::op_rows $found $corner $temp $vdd] row_cross row_peak
     }
     set extracted [dict get $options extracted]
     if {$extracted ni {"" none}} {
@@ -398,8 +402,7 @@ proc yneg {args} {
     # op figures, run again when missing or older than the sizes
     if {$found eq ""} {
         set found [yneg::run_op $csv $corner $temp $vdd $reasons]
-        set row_cross [yneg::op_row $found $corner $temp $vdd cross]
-        set row_peak [yneg::op_row $found $corner $temp $vdd peak]
+        lassign [yneg::op_rows $found $corner $temp $vdd] row_cross row_peak
     }
 
     # wiring of the extracted cell, or none
@@ -520,7 +523,7 @@ proc yneg::rounded {solution target unit current counts wiring omega} {
 # of the M3 current of one side at the LO crossing, in percent. The crossing
 # row is taken for both goals, since the cell's current is set there and the
 # unit figures come from it.
-proc yneg::sizes_summary {n4 cs cell unit present row_cross} {
+proc yneg::sizes_summary {cell unit present row_cross} {
     if {[dict get $row_cross lo] ne "cross"} {
         error "yneg::sizes_summary: the share is taken at the LO crossing, not at [dict get $row_cross lo]"
     }
@@ -591,7 +594,7 @@ proc yneg::report {goal equation corner temp vdd flo row target unit current cou
     append text $line\n\n
 
     lassign [rounded [dict get $solution nodal] $target $unit $current $counts $wiring $omega] n4_even cs_even - rounded
-    set sizes [sizes_summary $n4_even $cs_even $rounded $unit $present $row]
+    set sizes [sizes_summary $rounded $unit $present $row]
     append text "sizes for norma_yneg (nodal form, rounded to even counts)\n"
     append text [format "  %-34s %6d   (now %d)\n" "M4 units a side" $n4_even [dict get $present m4]]
     append text [format "  %-34s %6d   (now %d)\n" "Cs units" $cs_even [dict get $present cs]]

@@ -261,10 +261,10 @@ test yneg_equations-32 {the sizes summary from the M5 units, in mA, over the M3 
     set ten [dict merge $unit {i5 10e-6}]
     set present {m4 12 m5 32 cs 8 cc 4 rg 1}
     set cross {lo cross i_m3_ma 1.75 i_m1_ma 0.7}
-    set summary [yneg::sizes_summary 26 10 {n5 69.2} $ten $present $cross]
+    set summary [yneg::sizes_summary {n5 69.2} $ten $present $cross]
     list [dict get $summary n5] [format %.4f [dict get $summary current_ma]] [format %.4f [dict get $summary present_ma]] \
         [format %.2f [dict get $summary share_pct]] \
-        [lindex [refused {yneg::sizes_summary 26 10 {n5 69.2} $ten $present {lo peak i_m3_ma 1.9}}] 0]
+        [lindex [refused {yneg::sizes_summary {n5 69.2} $ten $present {lo peak i_m3_ma 1.9}}] 0]
 } -result {70 0.7000 0.3200 40.00 1}
 
 proc refused_as {pattern script} {
