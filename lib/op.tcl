@@ -912,9 +912,7 @@ proc op::grid {corners temps vdds top jobs} {
     # for one that is missing
     set seen {}
     foreach row $rows {
-        dict with row {
-            set key [list $corner [format %g $vdd] [format %g $temp] $lo]
-        }
+        set key [list [dict get $row corner] [format %g [dict get $row vdd]] [format %g [dict get $row temp]] [dict get $row lo]]
         if {[dict exists $seen $key]} {
             norma::fail "ngspice printed the condition [join $key {, }] twice"
         }
