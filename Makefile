@@ -9,9 +9,11 @@ SIZES = design/sizes.tcl lib/sizes.tcl
 all: netlist layout
 
 # The committed netlist/ must equal this build; signoff's rebuilt check compares them
-netlist: build/netlist/norma_yneg.spice build/netlist/norma_core.spice
+NETLISTS = $(addprefix build/netlist/,norma_yneg.spice norma_core.spice norma_mixer.spice bench_sizes.spice)
 
-build/netlist/norma_yneg.spice build/netlist/norma_core.spice &: $(SIZES) design/netlist.tcl
+netlist: $(NETLISTS)
+
+$(NETLISTS) &: $(SIZES) design/netlist.tcl
 	tclsh design/netlist.tcl build/netlist
 
 layout: build/gds/norma_yneg.gds

@@ -1,5 +1,6 @@
 * norma_yneg admittance: AC probe of the tail pins at 0.9 GHz
-.param itail_ref = 12.5u
+* the Yneg reference of the stand-ins in benches/standins.sp, PTAT, per M5 unit
+.param itail_ref = 17.2u
 .param vtail = 0.3
 .param vgate4 = 0.1
 
@@ -9,7 +10,7 @@ Ven en 0 {vdd}
 Vg4 vg4 0 {vgate4}
 
 * M5 gate bias: one leaf_pfet_long unit as the reference diode
-Iref vbp 0 {itail_ref}
+Bref vbp 0 I = itail_ref * (temper + 273.15) / 300.15
 XMref vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
 
 * tails held at the tail target, driven in antiphase, then in phase

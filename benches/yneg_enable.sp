@@ -1,5 +1,6 @@
 * norma_yneg enable: cell current with en high and with en low
-.param itail_ref = 12.5u
+* the Yneg reference of the stand-ins in benches/standins.sp, PTAT, per M5 unit
+.param itail_ref = 17.2u
 .param vtail = 0.3
 .param vgate4 = 0.1
 .param ven = {vdd}
@@ -10,7 +11,7 @@ Vddcell vddcell 0 {vdd}
 Vss vss 0 0
 Ven en 0 {ven}
 Vg4 vg4 0 {vgate4}
-Iref vbp 0 {itail_ref}
+Bref vbp 0 I = itail_ref * (temper + 273.15) / 300.15
 XMref vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
 Vta ta 0 {vtail}
 Vtb tb 0 {vtail}

@@ -104,6 +104,34 @@ proc netlist::core {} {
     return $text
 }
 
+# The top cell: the core and the Yneg cell, with the RF and LO gates biased
+# through leaf_rbias segments from the bias pins vb3 (M3 gate bias) and vlo (LO
+# common mode), so that the benches AC-couple their sources as the
+# architecture's pin table says. Until norma_bias exists, vb3, vlo, vbp and
+# vg4 are pins that the benches drive from the stand-ins.
+proc netlist::mixer {} {
+    set bias [dict get [sizes::mixer] bias]
+    set text ".subckt norma_mixer vdd vss rfp rfn lop lon lo1a ifp ifn yneg_en vb3 vlo vbp vg4\n"
+    append text "Xcore ifp ifn rfp rfn lop lon lo1a ta tb vdd vss norma_core\n"
+    append text "Xyneg ta tb vdd vss vbp vg4 yneg_en norma_yneg\n"
+    append text "* gate bias of the RF and LO inputs\n"
+    foreach {prefix gate pin} {Rbrfp rfp vb3 Rbrfn rfn vb3 Rblop lop vlo Rblon lon vlo Rblo1a lo1a vlo} {
+        append text [chain $prefix $bias $gate $pin]
+    }
+    append text ".ends norma_mixer\n"
+    return $text
+}
+
+# Parameters that the bench stand-ins scale by: unit counts of the cells
+proc netlist::bench_sizes {} {
+    set core [sizes::core]
+    set yneg [sizes::yneg]
+    set text "* Unit counts that the bias stand-ins and the benches scale by\n"
+    append text ".param n3 = [dict get $core m3] nsw = [dict get $core sw] n4 = [dict get $yneg m4] m5 = [dict get $yneg m5]\n"
+    append text ".csparam n4 = {n4}\n"
+    return $text
+}
+
 # Resistor segments in series from one node to another
 proc netlist::chain {prefix count from to} {
     set text {}
@@ -122,7 +150,10 @@ proc netlist::write {sizes_path outdir} {
     set leaves [leaves]
     set cells [list \
         norma_yneg {leaf_pfet leaf_pfet_long leaf_nfet_long leaf_mim leaf_rbias} [yneg] \
-        norma_core {leaf_nfet leaf_rload} [core]]
+        norma_core {leaf_nfet leaf_rload} [core] \
+        norma_mixer {leaf_nfet leaf_rload leaf_pfet leaf_pfet_long leaf_nfet_long leaf_mim leaf_rbias} \
+            "[core]\n[yneg]\n[mixer]" \
+        bench_sizes {} [bench_sizes]]
     file mkdir $outdir
     set paths {}
     foreach {cell used body} $cells {

@@ -33,3 +33,6 @@ set size(core.load_segments) 4
 set size(core.sw_rows)      1
 set size(core.m3_rows)      2
 set size(core.dummies)      2
+
+# top cell: leaf_rbias segments from each bias pin to each gate it biases
+set size(mixer.bias_segments) 1

@@ -147,3 +147,33 @@ A review of the first landed cells copied the tree and changed one line of the p
      - The bench list took a bench's name only from the line right after ``[[bench]]``, so a bench with its name further down was silently missing.
      - The shared block reader takes the name from anywhere in the block.
      - ``readers-5``.
+
+Findings of the independent check worked on the schematic top
+-------------------------------------------------------------
+
+The leak bench, the null search and the design point answer four findings of the revised plan's review. The figures are those of the design document's sections "The leak bench", "The leakage null" and "Design point".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - #
+     - Case
+     - What the project does
+     - Test or run
+   * - F18
+     - (9) misplaces the leakage null: the flicker-goal cell at the current of (9) sits past its null, and the present cell far short of it.
+     - ``yneg -goal flicker`` keeps (9) as its start and then brackets the sign change of the leak bench's projected output in bounded rounds of runs side by side, below the M3 current, and prints the start, the null, their ratio and the reduction at each. The present cell's null at tt, 27 C, 1.8 V is 0.898 mA, 52.5% of the M3 current, with 50 dB there.
+     - ``null-1`` to ``null-16`` on synthetic functions (one sign change, two, none, both orders, an exact root, the cap); ``leak-1`` to ``leak-18`` for the bin against ``fourier``, the projection and bad bench output; ``leak_search-1`` to ``leak_search-8`` for the run decks, the printed figures and the start; the design document's null search at tt and the null table.
+   * - F21
+     - The LO common-mode stand-in subtracted the Yneg share in both states of the enable, so the cell-off reference moved the tail.
+     - The stand-in reads the Yneg share from M5 units behind a copy of the cell's enable switch. Every deck includes the same stand-ins, and the leak bench prints the tail in both states. The null search stays under 0.95 of the M3 current.
+     - ``standins-1`` (ff, 125 C, 2.0 V: the two tails within 20 mV, 47 mV apart with the first stand-in), ``standins-2`` to ``standins-4``; ``null-6``, ``null-7`` and ``null-15`` for the cap.
+   * - F22
+     - A cell on its null gives a wide spread in dB over mismatch, and the 40-sample statistic fails.
+     - The stand-ins' reference puts the present cell at 0.58 of its tt null, where the statistic is best over seven fractions from 0.43 to 0.75. The replicas of the stand-ins are four units, since one-unit replicas dominated the spread.
+     - The sign-off's ``leakage_reduction_mc`` on the schematic, 4.02 dB; the design document's table of the statistic against the fraction. The half-width M4 fault stays a listed miss at 6.26 dB, since the design point gives 9.07 dB, under the 10 dB that its project row would hold.
+   * - F26
+     - The null rises over temperature far faster than (9) with a fixed α predicts.
+     - ``yneg -null grid`` runs the search at the 25 points into ``build/yneg/null_table.csv`` with the rise and fall fraction that the switch pair's own figures give at each condition (``-alpha steering``) beside it. The design document explains the law from those figures.
+     - The null table in the design document, and the leakage rows at every vertex (pending where unmet, with the figure).

@@ -7,7 +7,7 @@ namespace eval norma {
     variable config_file signoff/norma_mixer.toml
     variable usages {
         op    "op ?-corners LIST? ?-temps LIST? ?-vdd LIST? ?-csv FILE?"
-        yneg  "yneg -goal im3|flicker ?-flo HZ? ?-corner CORNER? ?-temp C? ?-vdd V? ?-alpha FRACTION? ?-current MA? ?-extracted FILE|none? ?-csv FILE?"
+        yneg  "yneg -goal im3|flicker ?-flo HZ? ?-corner CORNER? ?-temp C? ?-vdd V? ?-alpha FRACTION|steering? ?-current MA? ?-extracted FILE|none? ?-csv FILE? ?-null search|grid|none? ?-null-cell sized|present? ?-null-rounds N?"
         tile  "tile yneg|mixer"
         bench "bench NAME ?-corners LIST? ?-temps LIST? ?-schematic 0|1?"
         mc    "mc (not built yet)"
@@ -276,4 +276,24 @@ proc norma::run {args} {
     if {$status} {
         fail "[lindex $args 0] failed: $message"
     }
+}
+
+# Rows of a CSV file with a header line, each as a dict by column name; a row
+# with another count of fields fails
+proc norma::csv_rows {path} {
+    set lines [split [string trim [read_file $path]] \n]
+    set header [split [lindex $lines 0] ,]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set values [split $line ,]
+        if {[llength $values] != [llength $header]} {
+            fail "$path: a row has [llength $values] fields for [llength $header] columns"
+        }
+        set row {}
+        foreach name $header value $values {
+            dict set row $name $value
+        }
+        lappend rows $row
+    }
+    return $rows
 }

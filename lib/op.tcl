@@ -459,10 +459,11 @@ proc op::deck {corner temps vdds cells {models {}} {states {}}} {
         append text $line\n
     }
     append text ".param vdd = [lindex $vdds 0]\n"
-    append text ".param vtail = $tail_target n3 = [dict get $core m3] nsw = [dict get $core sw] m5 = [dict get $yneg m5]\n"
+    append text ".param n3 = [dict get $core m3] nsw = [dict get $core sw] m5 = [dict get $yneg m5]\n"
     append text ".include $cells\n"
-    append text ".include [file join $norma::root benches op_standins.sp]\n\n"
+    append text ".include [file join $norma::root benches standins.sp]\n\n"
     append text "Vdd vdd 0 {vdd}\n"
+    append text "Vyneg_en vdd yneg_en 0\n"
     append text "Vcore_vdd vdd vdd_core 0\n"
     append text "Vyneg_vdd vdd vdd_yneg 0\n"
     append text "* LO held at its common mode plus the state's offset\n"
@@ -472,7 +473,7 @@ proc op::deck {corner temps vdds cells {models {}} {states {}}} {
     append text "Eg3 g3c 0 g3 0 1\n"
     append text "Xcore ifp ifn g3c g3c lop lon lop ta tb vdd_core 0 norma_core\n"
     append text "Vya ta yta 0\nVyb tb ytb 0\n"
-    append text "Xyneg yta ytb vdd_yneg 0 vbp vg4 vdd norma_yneg\n"
+    append text "Xyneg yta ytb vdd_yneg 0 vbp vg4 yneg_en norma_yneg\n"
     append text "Cifp ifp 0 100f\nCifn ifn 0 100f\n"
     append text "Ita 0 ta dc 0 ac 1\nItb 0 tb dc 0 ac 1 180\n"
     append text "* Taylor probes of M1a and M3a\n"

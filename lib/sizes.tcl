@@ -128,3 +128,8 @@ proc sizes::core {} {
         sw_rows [count core.sw_rows] \
         m3_rows [count core.m3_rows]
 }
+
+# Unit counts of the top cell norma_mixer
+proc sizes::mixer {} {
+    dict create bias [count mixer.bias_segments]
+}

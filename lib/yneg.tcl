@@ -3,6 +3,7 @@
 source [file join $norma::root lib equations.tcl]
 source [file join $norma::root lib op.tcl]
 source [file join $norma::root lib wiring.tcl]
+source [file join $norma::root lib leak.tcl]
 
 namespace eval yneg {
     variable steps 50
@@ -296,17 +297,7 @@ proc yneg::missing_columns {csv} {
 
 # The CSV's row of a condition as a dict, or an empty dict
 proc yneg::find_row {csv corner temp vdd lo} {
-    set lines [split [string trim [norma::read_file $csv]] \n]
-    set header [split [lindex $lines 0] ,]
-    foreach line [lrange $lines 1 end] {
-        set values [split $line ,]
-        if {[llength $values] != [llength $header]} {
-            norma::fail "$csv: a row has [llength $values] fields for [llength $header] columns"
-        }
-        set row {}
-        foreach name $header value $values {
-            dict set row $name $value
-        }
+    foreach row [norma::csv_rows $csv] {
         if {[dict get $row corner] eq $corner && [dict get $row lo] eq $lo
                 && [norma::decimal [dict get $row temp]] && [dict get $row temp] == $temp
                 && [norma::decimal [dict get $row vdd]] && [dict get $row vdd] == $vdd} {
@@ -335,7 +326,23 @@ proc yneg::im3_target {row steps} {
     list [expr {($d - $gm1 - $gds3) / 2.0}] [expr {-$ctail / 2.0}]
 }
 
+# The rise and fall fraction of the switch pair from its own figures at the
+# crossing: the pair steers over the differential LO swing 2 i_m1/g_m1, the
+# range that the slope at the crossing extrapolates to, and the sine of
+# 2 V_LO peak takes (2/pi) asin of that over 2 V_LO to cross it
+proc yneg::steering_alpha {row} {
+    set range [expr {2.0 * [dict get $row i_m1_ma] / [dict get $row m1_gm_ms]}]
+    set swing [expr {2.0 * $op::lo_peak}]
+    if {$range >= $swing} {
+        norma::fail [format "the switch pair steers over %.3f V, more than the LO's %.3f V peak" $range $swing]
+    }
+    expr {2.0 / acos(-1) * asin($range / $swing)}
+}
+
 proc yneg::flicker_target {row alpha} {
+    if {$alpha eq "steering"} {
+        set alpha [steering_alpha $row]
+    }
     eq::flicker_target \
         [expr {[dict get $row m1_gm_ms] * 1e-3}] \
         [expr {[dict get $row m3_gds_ms] * 1e-3}] \
@@ -347,10 +354,29 @@ proc yneg::flicker_target {row alpha} {
 proc yneg {args} {
     set default_extracted [file join $norma::root build extracted norma_yneg.spice]
     set options [norma::options $args [list goal "" flo 0.9e9 corner tt temp 27 vdd 1.8 alpha 0.2 \
-        current "" extracted $default_extracted csv [file join $norma::root build op op.csv]]]
+        current "" extracted $default_extracted csv [file join $norma::root build op op.csv] \
+        null "" null-cell sized null-rounds 2]]
     set goal [dict get $options goal]
     if {$goal ni {im3 flicker}} {
         norma::fail "-goal must be im3 or flicker, not '$goal'"
+    }
+    set null [dict get $options null]
+    if {$null eq ""} {
+        set null [dict get {im3 none flicker search} $goal]
+    }
+    if {$null ni {search grid none}} {
+        norma::fail "-null must be search, grid or none, not '$null'"
+    }
+    if {$goal eq "im3" && $null ne "none"} {
+        norma::fail "-null $null searches the leakage null, which only -goal flicker aims at"
+    }
+    set null_cell [dict get $options null-cell]
+    if {$null_cell ni {present sized}} {
+        norma::fail "-null-cell must be present or sized, not '$null_cell'"
+    }
+    set rounds [dict get $options null-rounds]
+    if {![regexp {^[1-9]$} $rounds]} {
+        norma::fail "-null-rounds must be a whole number from 1 to 9, not '$rounds'"
     }
     set corner [dict get $options corner]
     if {[llength [norma::user_list -corner $corner]] != 1} {
@@ -365,7 +391,9 @@ proc yneg {args} {
     set flo [dict get $options flo]
     norma::check_numbers -flo "LO frequency" [list $flo] 1e6 100e9 Hz
     set alpha [dict get $options alpha]
-    norma::check_numbers -alpha "rise and fall fraction" [list $alpha] 0.001 0.333 ""
+    if {$alpha ne "steering"} {
+        norma::check_numbers -alpha "rise and fall fraction" [list $alpha] 0.001 0.333 ""
+    }
     set current [dict get $options current]
     if {$current ne ""} {
         norma::check_numbers -current "Yneg current" [list $current] 0.01 5 mA
@@ -419,6 +447,9 @@ proc yneg {args} {
         set row $row_cross
         set target [yneg::flicker_target $row $alpha]
         set equation "(9), alpha = $alpha, LO at the crossing"
+        if {$alpha eq "steering"} {
+            set equation "(9), alpha = [format %.3f [yneg::steering_alpha $row]] from the switch pair's steering range, LO at the crossing"
+        }
     } else {
         set row $row_peak
         set target [yneg::im3_target $row $yneg::scan]
@@ -431,6 +462,17 @@ proc yneg {args} {
     set counts [dict create cc [dict get $present cc] rg [dict get $present rg]]
     set solution [yneg::invert $target $unit $current $counts $wiring $omega]
     puts [yneg::report $goal $equation $corner $temp $vdd $flo $row_cross $target $unit $current $counts $wiring $wiring_from $solution $present $omega]
+    if {$null eq "none"} {
+        return
+    }
+
+    lassign [yneg::null_cell $null_cell $present $solution $target $unit $current $counts $wiring $omega $row_cross] cell netlist_dir
+    if {$null eq "search"} {
+        set found [yneg::null_search $corner $temp $vdd $row_cross $alpha $cell $netlist_dir $rounds $omega]
+        puts [yneg::null_report $corner $temp $vdd $cell $found]
+    } else {
+        yneg::null_grid $cell $netlist_dir $alpha $rounds $omega
+    }
 }
 
 # The extracted cell, extracted again by signoff when missing or older than
@@ -479,7 +521,7 @@ proc yneg::unusable {csv corner temp vdd} {
         return "is missing"
     }
     foreach source [list [file join $norma::root design sizes.tcl] [file join $norma::root lib sizes.tcl] \
-            [file join $norma::root lib op.tcl] [file join $norma::root benches op_standins.sp]] {
+            [file join $norma::root lib op.tcl] [file join $norma::root benches standins.sp]] {
         if {[file mtime $source] > [file mtime $csv]} {
             return "is older than [file tail $source]"
         }
@@ -616,4 +658,151 @@ proc yneg::report {goal equation corner temp vdd flo row target unit current cou
         }
     }
     return $text
+}
+
+# Null search
+
+# The cell whose null is searched on the schematic top, the present one or
+# the sized one rounded to even counts, as {cell netlist_dir}
+proc yneg::null_cell {which present solution target unit current counts wiring omega row_cross} {
+    if {$which eq "present"} {
+        set cell [dict create m4 [dict get $present m4] m5 [dict get $present m5] cs [dict get $present cs]]
+        set netlist_dir [file join $norma::root netlist]
+    } else {
+        lassign [rounded [dict get $solution nodal] $target $unit $current $counts $wiring $omega] n4 cs - sized
+        set cell [dict create m4 $n4 m5 [dict get [sizes_summary $sized $unit $present $row_cross] n5] cs $cs]
+        set netlist_dir [cell_netlist $cell]
+    }
+    dict set cell cc [dict get $present cc]
+    dict set cell rg [dict get $present rg]
+    list $cell $netlist_dir
+}
+
+# The schematic netlists of a cell other than the present one, written by the
+# netlist writer from a copy of the sizes with the cell's counts
+proc yneg::cell_netlist {cell} {
+    dict with cell {}
+    set dir [file join $norma::root build leak cell_${m4}_${m5}_$cs]
+    file mkdir $dir
+    set text [norma::read_file [file join $norma::root design sizes.tcl]]
+    foreach {entry value} [list m4_units $m4 m5_units $m5 cs_units $cs] {
+        if {[regsub -line "^(set size\\(yneg\\.$entry\\)\\s+)\\S+\\s*$" $text "\\1$value" text] != 1} {
+            norma::fail "design/sizes.tcl does not set yneg.$entry once"
+        }
+    }
+    set sizes [file join $dir sizes.tcl]
+    set fd [open $sizes w]
+    puts -nonewline $fd $text
+    close $fd
+    norma::run [info nameofexecutable] [file join $norma::root design netlist.tcl] -sizes $sizes $dir
+    return $dir
+}
+
+# The cell current (A a side) at which the cell's nodal G_dm, without wiring
+# as on the schematic top, meets the G_neg target, by bisection below cap
+proc yneg::equation_current {unit cell target cap omega} {
+    set goal [lindex $target 0]
+    set counts [dict create cc [dict get $cell cc] rg [dict get $cell rg]]
+    set cs [expr {[dict get $cell cs] * [dict get $unit mim]}]
+    set n4 [dict get $cell m4]
+    set low [expr {0.02 * $cap}]
+    set high $cap
+    set g_low [lindex [nodal [cell $unit $n4 $cs $low $counts] {} $omega] 0]
+    set g_high [lindex [nodal [cell $unit $n4 $cs $high $counts] {} $omega] 0]
+    if {($g_low - $goal) * ($g_high - $goal) > 0} {
+        norma::fail [format "the cell's G_dm runs from %.4g to %.4g mS between %.4g and %.4g mA, and never meets the target %.4g mS" \
+            [expr {$g_low * 1e3}] [expr {$g_high * 1e3}] [expr {$low * 1e3}] [expr {$high * 1e3}] [expr {$goal * 1e3}]]
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set g [lindex [nodal [cell $unit $n4 $cs $middle $counts] {} $omega] 0]
+        if {($g - $goal) * ($g_low - $goal) > 0} {
+            set low $middle
+            set g_low $g
+        } else {
+            set high $middle
+        }
+    }
+    expr {0.5 * ($low + $high)}
+}
+
+# The null at one condition from its op row: the start from (9), the cap at
+# the M3 current of a side
+# The search starts from the current of (9), or from the cell's current at
+# the stand-ins' reference where the cell can't meet (9) below the cap.
+proc yneg::null_search {corner temp vdd row alpha cell netlist_dir rounds omega} {
+    set target [flicker_target $row $alpha]
+    set cap [expr {[dict get $row i_m3_ma] * 1e-3}]
+    set unit [unit $row]
+    set from "(9)"
+    if {[catch {equation_current $unit $cell $target $cap $omega} start options]} {
+        if {[dict get $options -errorcode] ne "NORMA"} {
+            return -options $options $start
+        }
+        set from "the stand-ins' reference, since $start"
+        set start [expr {[dict get $cell m5] * [leak::reference] * ($temp + 273.15) / $leak::reference_kelvin}]
+    }
+    set tag [string map {. p - m} null_${corner}_${temp}_$vdd]
+    set found [leak::null_at $corner $temp $vdd $start $cap [dict get $cell m5] $netlist_dir $tag [op::jobs] $rounds]
+    dict set found m3_ma [dict get $row i_m3_ma]
+    dict set found equation_ma [expr {$start * 1e3}]
+    dict set found from $from
+    return $found
+}
+
+proc yneg::null_report {corner temp vdd cell found} {
+    dict with found {}
+    set text "leakage null of the cell ([dict get $cell m4], [dict get $cell m5], [dict get $cell cs] units of M4, M5, Cs) on the schematic top at $corner, $temp C, $vdd V\n"
+    append text "  searched by the leak bench's projected output in $runs runs, below the M3 current of [format %.3f $m3_ma] mA\n"
+    append text [format "  %-44s %8s %8s %10s\n" "" "mA" "share" "reduction"]
+    append text "  start from $from\n"
+    append text [format "  %-44s %8.3f %7.1f%% %7.2f dB\n" "start, measured" $start_ma [expr {100 * $start_ma / $m3_ma}] $reduction_start_db]
+    append text [format "  %-44s %8.3f %7.1f%% %7.2f dB\n" "null" $null_ma [expr {100 * $null_ma / $m3_ma}] $reduction_null_db]
+    append text [format "  %-44s %8.3f\n" "null over the start" [expr {$null_ma / $start_ma}]]
+    append text "  projected output at the start and at the null: [format %.4f $projected_start], [format %.4f $projected_null]\n"
+    append text "  points (mA, projected): [join [lmap point $points {format {%.3f %.4f} {*}$point}] {, }]\n"
+    return $text
+}
+
+# The search at the four supply and temperature vertices and at nominal of
+# every corner, into build/yneg/null_table.csv
+proc yneg::null_grid {cell netlist_dir alpha rounds omega} {
+    set corners [norma::spec_corners]
+    set top [file join $norma::root build yneg grid]
+    puts "running op at every corner, -40, 27 and 125 C, 1.6, 1.8 and 2.0 V in $top"
+    set rows [op::grid $corners {-40 27 125} {1.6 1.8 2.0} $top [op::jobs]]
+    set csv [file join $top op.csv]
+    op::csv $rows $csv
+    set path [file join $norma::root build yneg null_table.csv]
+    set fd [open $path w]
+    puts $fd "corner,temp,vdd,i_m3_ma,alpha,start,start_ma,null_ma,null_over_start,share_pct,reduction_start_db,reduction_null_db,runs,alpha_steering,equation_steering_ma"
+    foreach corner $corners {
+        foreach {temp vdd} {27 1.8 -40 1.6 -40 2.0 125 1.6 125 2.0} {
+            set row [op_row $csv $corner $temp $vdd cross]
+            set found [null_search $corner $temp $vdd $row $alpha $cell $netlist_dir $rounds $omega]
+            puts [null_report $corner $temp $vdd $cell $found]
+            dict with found {}
+            # (9) again with the pair's own steering fraction, where it has one
+            if {[catch {
+                set steering [format %.3f [steering_alpha $row]]
+                set cap [expr {[dict get $row i_m3_ma] * 1e-3}]
+                format %.4f [expr {1e3 * [equation_current [unit $row] $cell [flicker_target $row $steering] $cap $omega]}]
+            } steering_ma]} {
+                set steering_ma none
+            }
+            if {![info exists steering]} {
+                set steering none
+            }
+            puts $fd [join [list $corner $temp $vdd [format %.4f $m3_ma] \
+                [expr {$alpha eq "steering" ? [format %.3f [steering_alpha $row]] : $alpha}] \
+                [expr {$from eq "(9)" ? "equation" : "reference"}] [format %.4f $start_ma] \
+                [format %.4f $null_ma] [format %.3f [expr {$null_ma / $start_ma}]] \
+                [format %.1f [expr {100 * $null_ma / $m3_ma}]] [format %.2f $reduction_start_db] \
+                [format %.2f $reduction_null_db] $runs $steering $steering_ma] ,]
+            unset -nocomplain steering
+            flush $fd
+        }
+    }
+    close $fd
+    puts "null table: $path"
 }

@@ -156,7 +156,7 @@ test yneg-csv-1 {a condition that the CSV does not hold, a garbled figure and a 
 # The command
 
 test yneg-command-1 {-goal flicker on the schematic prints the target, both forms and the sizes} -body {
-    lassign [norma_run yneg -goal flicker -flo 0.9e9 -extracted none -csv $op_csv] code output
+    lassign [norma_run yneg -goal flicker -flo 0.9e9 -extracted none -csv $op_csv -null none] code output
     list $code [string match {*target from (9), alpha = 0.2*} $output] \
         [regexp {M4 units a side\s+12\.00\s+[0-9.]+\s+[0-9.]+} $output] \
         [string match {*sizes for norma_yneg*} $output] [string match {*M5 unit current*} $output] \
@@ -177,8 +177,13 @@ test yneg-command-3 {bad options each fail with exit 1 and a plain message} -bod
         [refusal {*rise and fall fraction '0.3331' is outside*} yneg -goal flicker -alpha 0.3331 -csv $op_csv] \
         [refusal {*Yneg current '5.001' is outside*} yneg -goal flicker -current 5.001 -csv $op_csv] \
         [refusal {*-corner takes one corner*} yneg -goal im3 -corner "tt ss" -csv $op_csv] \
-        [refusal {*unknown option '-goals'*} yneg -goals im3]
-} -result {{1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0}}
+        [refusal {*unknown option '-goals'*} yneg -goals im3] \
+        [refusal {*-null must be search, grid or none, not 'all'*} yneg -goal flicker -null all -csv $op_csv] \
+        [refusal {*-null search searches the leakage null, which only -goal flicker aims at*} yneg -goal im3 -null search -csv $op_csv] \
+        [refusal {*-null-cell must be present or sized, not 'drawn'*} yneg -goal flicker -null-cell drawn -csv $op_csv] \
+        [refusal {*-null-rounds must be a whole number from 1 to 9, not '0'*} yneg -goal flicker -null-rounds 0 -csv $op_csv] \
+        [refusal {*-null-rounds must be a whole number from 1 to 9, not '10'*} yneg -goal flicker -null-rounds 10 -csv $op_csv]
+} -result {{1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0}}
 
 test yneg-command-4 {a missing extracted netlist and an unreachable current each fail with exit 1} -body {
     list \
@@ -194,7 +199,7 @@ test yneg-command-4 {a missing extracted netlist and an unreachable current each
 test yneg-summary-1 {the summary lines agree with the op CSV at both goals} -body {
     set results {}
     foreach goal {im3 flicker} {
-        lassign [norma_run yneg -goal $goal -flo 0.9e9 -extracted none -csv $op_csv] code output
+        lassign [norma_run yneg -goal $goal -flo 0.9e9 -extracted none -csv $op_csv -null none] code output
         if {![regexp -line {M5 units a side\s+(\d+)\s+\(now (\d+)\)} $output -> n5 n5_now]
                 || ![regexp -line {Yneg current a side\s+([0-9.]+) mA \(now ([0-9.]+) mA\)} $output -> current current_now]
                 || ![regexp -line {share of the M3 current, LO crossing\s+([0-9.]+) %} $output -> share]} {

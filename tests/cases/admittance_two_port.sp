@@ -3,7 +3,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
 Vg4 vg4 0 0.1
-Iref vbp 0 12.5u
+Iref vbp 0 17.2u
 XMref vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
 Vta ta 0 dc 0.3 ac 1
 Vtb tb 0 dc 0.3 ac 0

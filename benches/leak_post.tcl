@@ -1,0 +1,146 @@
+# Post step of the leak bench, run by signoff after each run of
+# benches/leak.sp: the 5 MHz bin of the differential IF output in the window
+# of each state, from the linearized samples that the deck wrote, and the
+# figures of the cell-on output against the cell-off output.
+# usage: tclsh benches/leak_post.tcl ?DIR?   (DIR defaults to $SIGNOFF_DIR)
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib common.tcl]
+
+namespace eval leak {
+    # tone frequency and amplitude, as Vtone in benches/leak.sp
+    variable frequency 5e6
+    variable tone 1e-3
+    # one period of the tone
+    variable window 200e-9
+    # least cell-off output, as a fraction of the tone (-40 dB)
+    variable off_floor 0.01
+}
+
+# Samples of one wrdata file as a flat list {t0 v0 t1 v1 ...}. Each line
+# holds a time and a value; anything else fails.
+proc leak::samples {path} {
+    set text [norma::read_file $path]
+    set samples {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2
+                || ![norma::decimal [lindex $fields 0]] || ![norma::decimal [lindex $fields 1]]} {
+            norma::fail "$path: line $number is '[string trim $line]', not a time and a value"
+        }
+        lappend samples {*}$fields
+    }
+    if {![llength $samples]} {
+        norma::fail "$path holds no samples"
+    }
+    return $samples
+}
+
+# The samples of the last window of the run, without its closing sample, so
+# that they cover exactly one period. The step must be uniform, as linearize
+# leaves it, and the run must be at least one window long.
+proc leak::last_window {samples {where samples}} {
+    variable window
+    set count [expr {[llength $samples] / 2}]
+    if {$count < 3} {
+        norma::fail "$where: $count samples, too few for a window"
+    }
+    set first [lindex $samples 0]
+    set last [lindex $samples end-1]
+    set step [expr {[lindex $samples 2] - $first}]
+    if {$step <= 0} {
+        norma::fail "$where: time does not rise at the start"
+    }
+    set per_window [expr {$window / $step}]
+    set points [expr {round($per_window)}]
+    if {abs($per_window - $points) > 1e-6 * $points} {
+        norma::fail "$where: a step of $step s does not divide the ${window} s window"
+    }
+    set previous {}
+    foreach {t v} $samples {
+        if {$previous ne "" && abs(($t - $previous) - $step) > 1e-6 * $step} {
+            norma::fail "$where: the step is not uniform at t = $t s; the deck must linearize"
+        }
+        set previous $t
+    }
+    if {$count < $points + 1} {
+        norma::fail "$where: the run ends at $last s, shorter than one window of $window s"
+    }
+    lrange $samples [expr {2 * ($count - $points - 1)}] end-2
+}
+
+# Bin of one frequency over the samples, as {re im} of the amplitude, with the
+# phase referred to t = 0 of the run, so that two runs with the same sources
+# compare in phase whatever their settle
+proc leak::bin {samples frequency} {
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set re 0.0
+    set im 0.0
+    set count 0
+    foreach {t v} $samples {
+        set re [expr {$re + $v * cos($omega * $t)}]
+        set im [expr {$im - $v * sin($omega * $t)}]
+        incr count
+    }
+    list [expr {2.0 * $re / $count}] [expr {2.0 * $im / $count}]
+}
+
+# Figures of the two states from their bins: the levels over the tone, the
+# reduction, and the cell-on output projected on the cell-off phase as a
+# fraction of the cell-off output, which is negative past the null
+proc leak::figures {off on} {
+    variable tone
+    variable off_floor
+    lassign $off off_re off_im
+    lassign $on on_re on_im
+    set off_mag [expr {hypot($off_re, $off_im)}]
+    set on_mag [expr {hypot($on_re, $on_im)}]
+    if {$off_mag == 0 || $on_mag == 0} {
+        norma::fail "a state's 5 MHz output is exactly zero, so its level has no value"
+    }
+    # the cell-off leakage sits within a few dB of the tone at every corner,
+    # so an output far under it means the tone never reached the switch
+    if {$off_mag < $off_floor * $tone} {
+        norma::fail [format "the cell-off 5 MHz output is %.1f dB under the tone, below the %.0f dB that shows the tone reached the IF output" \
+            [expr {-20 * log10($off_mag / $tone)}] [expr {-20 * log10($off_floor)}]]
+    }
+    dict create \
+        leak_off_db [expr {20 * log10($off_mag / $tone)}] \
+        leak_on_db [expr {20 * log10($on_mag / $tone)}] \
+        reduction_db [expr {20 * log10($off_mag / $on_mag)}] \
+        on_projected [expr {($on_re * $off_re + $on_im * $off_im) / ($off_mag * $off_mag)}]
+}
+
+proc leak::main {argv} {
+    variable frequency
+    if {[llength $argv] > 1} {
+        norma::fail "usage: tclsh benches/leak_post.tcl ?DIR?"
+    }
+    if {[llength $argv] == 1} {
+        set dir [lindex $argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set dir $::env(SIGNOFF_DIR)
+    } else {
+        norma::fail "SIGNOFF_DIR is not set; this script runs under signoff as the leak bench's post step"
+    }
+    set bins {}
+    foreach state {off on} {
+        set path [file join $dir leak_$state.txt]
+        lappend bins [bin [last_window [samples $path] $path] $frequency]
+    }
+    dict for {name value} [figures {*}$bins] {
+        puts [format "%s = %.6e" $name $value]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {leak::main $argv} message]} {
+        puts stderr "leak post: $message"
+        exit 1
+    }
+}

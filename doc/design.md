@@ -187,19 +187,23 @@ Each IF node takes one switch from each side, 1.3 mA at the crossing. A load of 
 
 The M3 gate bias comes from the constant-gm current of the bias block, whose resistor is the same `res_high_po` as the load. g_m3 then follows 1/R, so g_m3·R_L and the gain stay nearly constant over corners and temperature.
 
-### Bias stand-ins of `op`
+### Bias stand-ins
 
-Until `norma_bias` exists, the `op` deck takes the bias from the stand-ins in `benches/op_standins.sp`. None of them is part of a signed-off block.
+Until `norma_bias` exists, `op` and every bench of the top take the bias from the stand-ins in `benches/standins.sp`, which all of them include, so every deck sees the same bias. None of them is part of a signed-off block. The unit counts that they scale by come from `netlist/bench_sizes.spice`, which the netlist writer types from the sizes with the cells.
 
 | Stand-in | Gives | How |
 | --- | --- | --- |
 | beta multiplier | constant-gm current | four `leaf_nfet_long` units against one, one `leaf_rload` segment, an ideal mirror |
-| M3 gate | `rfp`, `rfn` bias | a diode-connected `leaf_nfet` carrying 0.87 times the beta current |
-| LO common mode | `lop`, `lon` bias | a diode-connected `leaf_nfet` with its source at 0.3 V, carrying the current of one switch unit at the crossing |
-| Yneg reference | `vbp` | 12.5 uA · T/300.15 K into one `leaf_pfet_long` diode |
+| M3 gate | `rfp`, `rfn` bias (`vb3`) | four diode-connected `leaf_nfet` units, each carrying 0.87 times the beta current |
+| LO common mode | `lop`, `lon`, `lo1a` bias (`vlo`) | four diode-connected `leaf_nfet` units with their sources at 0.3 V, each carrying the current of one switch unit at the crossing |
+| Yneg reference | `vbp` | 17.2 uA · T/300.15 K a unit into four `leaf_pfet_long` diodes |
 | V_G4 | `vg4` | 0.1 V |
 
-The architecture biases the M3 replica with its drain at the tail target. A behavioural servo of high gain that held a replica drain there left ngspice with operating points that were not converged (in one run the replica's internal drain current was 80 uA against 47 uA at its terminal), so the stand-in uses a diode-connected replica instead and carries the difference that channel-length modulation makes in its ratio, 0.87, set to give 1.7 mA a side at tt, 27 C, 1.8 V. The LO common-mode replica takes the current of a second M3 replica whose drain is held at 0.3 V, less the Yneg share, over the switch units. The tails therefore stay near 0.3 V by construction of the stand-ins, and the headroom figures below say more about M3, M4 and M5 than about the tail itself. The M3 gates and the LO pins see the stand-ins through ideal voltage copies, so they are at AC ground.
+The architecture biases the M3 replica with its drain at the tail target. A behavioural servo of high gain that held a replica drain there left ngspice with operating points that were not converged (in one run the replica's internal drain current was 80 uA against 47 uA at its terminal), so the stand-in uses a diode-connected replica instead and carries the difference that channel-length modulation makes in its ratio, 0.87, set to give 1.7 mA a side at tt, 27 C, 1.8 V. The LO common-mode replica takes the current of a second M3 replica whose drain is held at 0.3 V, less the Yneg share, over the switch units. The Yneg share is read from M5 units behind a copy of the cell's enable switch, so with `yneg_en` low it is zero, as in the cell, and the switches' gate voltage follows the current they carry in both states of the enable. The first stand-in subtracted the Yneg share in both states. With the present reference at ff, 125 C, 2.0 V, that put the cell-off tail at 0.273 V and the cell-on tail at 0.320 V, 47 mV apart, and with the copy they are 17 mV apart. The review of the plan found that at the flicker-goal cell's null the first stand-in ran M3 in triode in the cell-off reference. `tests/standins.test` holds the two tails within 20 mV of each other there. The tails therefore stay near 0.3 V by construction of the stand-ins, and the headroom figures below say more about M3, M4 and M5 than about the tail itself. In `op` the M3 gates and the LO pins see the stand-ins through ideal voltage copies, so they are at AC ground. In the top they are biased through one `leaf_rbias` segment from each bias pin, and the benches AC-couple their sources.
+
+Each replica is four units because the mismatch of one-unit replicas dominated the spread of the leakage reduction over mismatch samples (see "Design point"). A real bias block must give the same matching, so its replicas and its reference want at least the area of four units each.
+
+The tables of `op`, `yneg` and the admittance below were made with the first reference of 12.5 uA a unit, which gave the present cell 0.384 mA a side at tt, 27 C, 1.8 V. The design point of the leakage null moved the reference to 17.2 uA (see "Design point"), where the cell carries 0.524 mA a side. The admittance and enable benches take the same reference.
 
 ### Operating point
 
@@ -378,6 +382,83 @@ One admittance run of the extracted cell, `ngspice -b run.sp` in the tt run fold
 ## Enable
 
 The `yneg_enable` bench runs two operating points, with `en` high and with `en` low, and prints the current that the cell draws from its own supply source. The reference diode of the M5 bias has a separate source, so it is not counted. The project row `yneg_off_current` holds the off current under 1 uA at the four supply and temperature vertices of every corner. A schematic run at tt, 27 C, 1.8 V (`signoff sim signoff/norma_mixer.toml yneg_enable --schematic --corner tt`) gave 0.769 mA on and 0.17 nA off, and at ff, 125 C, 2.0 V 0.807 mA on and 4.2 nA off.
+
+## The schematic top
+
+`norma_mixer` is typed by the netlist writer into `netlist/norma_mixer.spice`. It holds `norma_core`, `norma_yneg` on the tails, and one `leaf_rbias` segment from a bias pin to each RF and LO gate, so the benches AC-couple their sources as the pin table of the architecture says. Until `norma_bias` exists the bias nodes are pins, and every bench drives them from the stand-ins. `pd` and the trim pins come with the bias block. The sign-off holds this schematic to the rows of `norma_mixer` while it has no layout, as the item `ROW/schematic` of each row.
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| `vdd`, `vss` | supply | 1.6 to 2.0 V |
+| `rfp`, `rfn` | input | RF, M3 gates, biased from `vb3` |
+| `lop`, `lon` | input | LO, switch gates, biased from `vlo` |
+| `lo1a` | input | gate of M1a alone, biased from `vlo` |
+| `ifp`, `ifn` | output | IF |
+| `yneg_en` | input | Yneg enable, active high |
+| `vb3` | bias | M3 gate bias, until `norma_bias` |
+| `vlo` | bias | LO common mode, until `norma_bias` |
+| `vbp`, `vg4` | bias | M5 reference and M4 gate bias, until `norma_bias` |
+
+## The leak bench
+
+`benches/leak.sp` puts a 1 mV tone at 5 MHz in series with `lo1a`, so it stands in for the flicker of one switch gate, and drives the LO as a differential sine of 0.3 V peak on each pin through 10 pF. The RF inputs see 50 ohm through 10 pF, and each IF output 100 fF. The deck runs two transients, each from its own operating point: `yneg_en` low, then `alterparam`, `reset` and `yneg_en` high. Each window is the last 200 ns of its run, one 5 MHz period and 180 LO periods, after a settle of 50 ns with the cell off and 100 ns with it on. The post step `benches/leak_post.tcl` takes the 5 MHz bin of the differential IF output of each window from the linearized samples, with its phase referred to t = 0 of the run, so the two states compare in phase whatever their settle. It prints:
+
+| Figure | Meaning |
+| --- | --- |
+| `leak_off_db`, `leak_on_db` | 5 MHz output over the tone, cell off and on |
+| `reduction_db` | `leak_off_db` - `leak_on_db`, the figure of the leakage rows |
+| `on_projected` | the cell-on output projected on the cell-off phase, as a fraction of the cell-off output; it changes sign at the null |
+| `i_m4_on_ma`, `i_m4_off_ma` | M4 current of one side over the LO period before each window |
+| `v_tail_on_v`, `v_tail_off_v` | mean tail voltage over each window |
+
+The deck also runs ngspice's `fourier` on each window, a second computation in its log, and `tests/leak.test` compares the bin with it on a deck of known sines. A cell-off output more than 40 dB under the tone fails, because it means the tone never reached the switch. Each state has starting values for its operating point (`.nodeset`), since without them Newton's first steps overflowed a bias resistor's model in two of 40 mismatch samples, and ngspice reported an error before gmin stepping found the point. Integration is Gear, with KLU.
+
+### Settle and step
+
+The settle and the step were chosen from runs of the deck with the cell-on reference at 22.5 uA a unit and one-unit replicas, each state run for 500 ns at one maximum step, and the bin taken over windows that start at several settles in the same run. The most sensitive condition found is ss, -40 C, 1.6 V, where that reference puts the cell past its null:
+
+| Maximum step | tt, 27 C, 1.8 V | ss, -40 C, 1.6 V | ff, 125 C, 2.0 V |
+| --- | --- | --- | --- |
+| 5 ps | | 7.31 dB | |
+| 10 ps | 14.12 dB | 7.33 dB | |
+| 20 ps | 14.12 dB | 7.40 dB | 3.74 dB |
+| 40 ps | 14.11 dB | 7.59 dB | 3.73 dB |
+| 80 ps | | 8.11 dB | 3.72 dB |
+
+These are reductions with 200 ns of settle in each state. 20 ps is within 0.09 dB of 5 ps at the cold slow vertex and within 0.01 dB elsewhere, so the bench uses 20 ps, 55 points an LO period. At that step and ss, -40 C, 1.6 V, the cell-on settle moved the reduction from 7.53 dB at 25 ns to 7.43 dB at 100 ns and 7.39 dB at 300 ns, while the cell-off settle moved it by less than 0.005 dB from 25 to 300 ns. At tt every settle from 50 to 300 ns agreed within 0.02 dB. So the cell-off state settles 50 ns and the cell-on state 100 ns, 0.04 dB from a 300 ns settle, which the M4 gates need because they recover through Rg and Cc after the LO starts.
+
+## The leakage null
+
+`yneg -goal flicker` sizes the cell from (9) and then searches the null of the cell on the schematic top with the leak bench (`-null-cell present` takes the drawn cell). The search varies the stand-in's Yneg reference so that the cell carries a chosen current, and it reads the sign of `on_projected`. The first round runs a geometric grid of `NORMA_JOBS` currents from a third to three times the start, held under 0.95 of the M3 current, where starved switches give a second zero. It must find exactly one sign change, or it fails with every figure it saw. Each further round splits the bracket into equal parts, and the null is the straight-line zero in the last bracket. One more pair of runs gives the reduction at the start and at the null, and the printed currents are the measured M4 currents of those runs. The start is the current of (9). Where the cell cannot reach (9) below the M3 current, the start is the cell's current at the stand-ins' reference.
+
+`tclsh norma.tcl yneg -goal flicker -extracted none -null-cell present` at tt, 27 C, 1.8 V found the present cell's null in 18 runs (2.2 minutes on 8 cores):
+
+| | mA a side | share of the M3 current | reduction |
+| --- | --- | --- | --- |
+| the stand-ins' reference | 0.502 | 29.3% | 8.5 dB |
+| null | 0.898 | 52.5% | 50.0 dB |
+
+(9) with α = 0.2 asks for -2.253 mS, which the present cell does not reach below the M3 current (the nodal form gives it at most -2.10 mS at 1.71 mA), so this search started from the reference. The search printed the projected output falling from 0.756 at 0.169 mA through 0.006 at 0.892 mA and -0.022 at 0.924 mA to -0.435 at 1.458 mA, one sign change over the range. The null of 0.898 mA is within 2% of the independent check's 0.916 mA in its own core. The same command without `-null-cell` sizes the cell from (9), here 20 M4, 54 M5 and 16 Cs units at 0.888 mA a side, and searches that cell's null.
+
+## Design point
+
+The cell does not sit on its null. On a deep null each mismatch sample's reduction is set by the residual that mismatch leaves, so its spread in dB is wide, and the row over 40 samples judges the mean minus three sigma. The reference was therefore chosen by that statistic. Each row of the table is a run of `signoff sim signoff/norma_mixer.toml leak --schematic --corner tt --samples 40 --at temp=27 --at vdd=1.8` in a copy of the tree with the stand-ins' reference changed, and the statistic is taken from the 40 samples' reductions, with the sample sigma as the sign-off takes it. The fraction is the nominal run's M4 current over the null of 0.898 mA.
+
+| Reference (uA a unit) | M4 current, nominal (mA) | Fraction of the null | Nominal reduction (dB) | Mean (dB) | Sigma (dB) | Mean - 3 sigma (dB) |
+| --- | --- | --- | --- | --- | --- | --- |
+| 12.5 | 0.383 | 0.43 | 6.01 | 6.02 | 0.90 | 3.31 |
+| 14.8 | 0.452 | 0.50 | 7.40 | 7.44 | 1.23 | 3.76 |
+| 16.3 | 0.497 | 0.55 | 8.41 | 8.48 | 1.51 | 3.96 |
+| 17.2 | 0.524 | 0.58 | 9.07 | 9.16 | 1.71 | 4.02 |
+| 18.1 | 0.551 | 0.61 | 9.77 | 9.89 | 1.96 | 4.00 |
+| 19.3 | 0.587 | 0.65 | 10.78 | 10.98 | 2.40 | 3.78 |
+| 22.2 | 0.674 | 0.75 | 13.74 | 14.77 | 6.18 | -3.77 |
+
+The statistic has a flat top from 0.55 to 0.61 of the null, so the stand-ins' reference is 17.2 uA a unit, 0.58 of the null, and the sign-off's own 40-sample figure on the schematic is 4.02 dB, which meets the 4 dB row by 0.02 dB. At 0.75 of the null one sample reached 47 dB, its own null, and the sigma of 6.2 dB that such samples bring sinks the statistic. The review's estimate of 12.1 ± 1.7 dB at 0.75 of the null assumed a residual of 5% sigma. The simulated samples spread more, because mismatch moves the null itself: the projected output at 0.58 of the null runs from 0.18 to 0.48 over the samples.
+
+The first runs had one-unit replicas in the stand-ins. At 0.65 of the null they gave a sigma of 4.61 dB and a statistic of -1.49 dB, against 2.40 and 3.78 dB with four-unit replicas, and at 0.75 of the null a sigma of 7.2 dB. The mismatch of the bias replicas shifts the M3 current and the LO common mode of each sample, and with them the null. That is why the stand-ins' replicas are four units, and why `norma_bias` must match at least as well.
+
+At the design point the nominal reduction at tt, 27 C, 1.8 V is 9.07 dB, under the stretch figure of 10 dB, so no project row holds that point to 10 dB yet. The half-width M4 copy (`tests/faults/m4_half_width.patch`, applied to a copy with its netlists written again) gives 6.26 dB there on the schematic. It passes every row that the design meets, so it stays a listed miss with that figure.
 
 ## Benches still to build
 
