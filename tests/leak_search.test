@@ -79,6 +79,13 @@ test leak_search-6 {a target that the cell cannot reach below the cap fails and 
     outcome {yneg::equation_current $search_unit $search_cell {-20e-3 -50e-15} 1.7e-3 $search_omega}
 } -match glob -result {1 {*never meets the target -20 mS}}
 
+# The switch pair's own rise and fall fraction: 2 x 0.661 mA / 6.387 mS is a
+# steering range of 0.20698 V, and (2/pi) asin(0.20698 / 0.6) = 0.2242
+test leak_search-10 {the steering fraction from the pair's current and g_m, and a range past the LO swing fails} -body {
+    list [format %.4f [yneg::steering_alpha {i_m1_ma 0.661 m1_gm_ms 6.387}]] \
+        [outcome {yneg::steering_alpha {i_m1_ma 1.9 m1_gm_ms 6.3}}]
+} -match glob -result {0.2242 {1 {*steers over 0.603 V, more than the LO's 0.600 V peak}}}
+
 # Netlists of a sized cell
 
 test leak_search-7 {a sized cell gets its own top netlist and unit counts from a copy of the sizes} -body {
