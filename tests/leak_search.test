@@ -33,13 +33,15 @@ test leak_search-3 {stand-ins that set the reference twice, or a deck without th
     set saved $leak::standins_path
     set leak::standins_path [file join $::root tests cases leak_standins_twice.sp]
     set twice [outcome {leak::standins 20u}]
+    set leak::standins_path [file join $::root tests cases leak_fourier.sp]
+    set missing [outcome {leak::standins 20u}]
     set leak::standins_path $saved
     set saved_deck $leak::deck_path
     set leak::deck_path [file join $::root tests cases leak_fourier.sp]
     set none [outcome {leak::deck tt 27 1.8 12.5u}]
     set leak::deck_path $saved_deck
-    list $twice $none
-} -match glob -result {{1 {*sets .param iyneg 2 times, not once}} {1 {*includes the stand-ins 0 times, not once}}}
+    list $twice $missing $none
+} -match glob -result {{1 {*sets .param iyneg 2 times, not once}} {1 {*sets .param iyneg 0 times, not once}} {1 {*includes the stand-ins 0 times, not once}}}
 
 test leak_search-8 {the stand-ins' reference is read once, in A} -body {
     set saved $leak::standins_path

@@ -29,7 +29,7 @@ proc standin_states {corner temp vdd} {
         if {$state eq "on"} {
             append text "alterparam en_state = 1\nreset\n"
         }
-        append text "op\nprint v(xdut.ta) $m3\[vdsat\] $m1\[id\]\n"
+        append text "op\nprint v(xdut.ta) $m3\[vdsat\] $m1\[id\] i(vm5r)\n"
     }
     append text ".endc\n.end\n"
     set path [file join $dir deck.sp]
@@ -48,11 +48,12 @@ proc standin_states {corner temp vdd} {
         error "ngspice did not solve the stand-in deck cleanly: $line"
     }
     set values [regexp -all -inline -line {^\S+ = (\S+)$} $output]
-    if {[llength $values] != 12} {
-        error "the stand-in deck printed [expr {[llength $values] / 2}] figures, not 6"
+    if {[llength $values] != 16} {
+        error "the stand-in deck printed [expr {[llength $values] / 2}] figures, not 8"
     }
-    lassign [lmap {- value} $values {set value}] tail_off vdsat_off i1_off tail_on vdsat_on i1_on
-    dict create tail_off $tail_off vdsat_off $vdsat_off i1_off $i1_off tail_on $tail_on vdsat_on $vdsat_on i1_on $i1_on
+    lassign [lmap {- value} $values {set value}] tail_off vdsat_off i1_off share_off tail_on vdsat_on i1_on share_on
+    dict create tail_off $tail_off vdsat_off $vdsat_off i1_off $i1_off share_off $share_off \
+        tail_on $tail_on vdsat_on $vdsat_on i1_on $i1_on share_on $share_on
 }
 
 # With the Yneg share subtracted in both states, as the stand-in did before,
@@ -65,6 +66,12 @@ test standins-1 {at ff, 125 C, 2.0 V the cell-off tail is within 20 mV of the ce
         [expr {$tail_off - $vdsat_off > 0.05}] [expr {$tail_on - $vdsat_on > 0.05}] \
         [expr {$i1_off > $i1_on}]
 } -result {1 1 1 1}
+
+test standins-5 {the M5 copy behind the enable copy carries the share with yneg_en high and none with it low} -body {
+    set states [standin_states tt 27 1.8]
+    dict with states {}
+    list [expr {abs($share_off) < 1e-3 * abs($share_on)}] [expr {abs($share_on) > 40e-6}]
+} -result {1 1}
 
 test standins-2 {at tt, 27 C, 1.8 V the tail sits within 10 mV of op's crossing figure in both states} -body {
     set states [standin_states tt 27 1.8]
