@@ -8,7 +8,6 @@ source [file join $norma::root lib null.tcl]
 namespace eval leak {
     variable deck_path [file join $norma::root benches leak.sp]
     variable standins_path [file join $norma::root benches standins.sp]
-    variable netlist_path [file join $norma::root netlist norma_mixer.spice]
     # the stand-in's reference is given at this temperature and is PTAT
     variable reference_kelvin 300.15
 }

@@ -326,15 +326,15 @@ proc yneg::im3_target {row steps} {
     list [expr {($d - $gm1 - $gds3) / 2.0}] [expr {-$ctail / 2.0}]
 }
 
-# The rise and fall fraction of the switch pair from its own figures at the
-# crossing: the pair steers over the differential LO swing 2 i_m1/g_m1, the
-# range that the slope at the crossing extrapolates to, and the sine of
-# 2 V_LO peak takes (2/pi) asin of that over 2 V_LO to cross it
+# The switch pair's own rise and fall fraction. Extrapolated from its slope
+# at the crossing, the pair steers the whole side current once the
+# differential LO passes 2 i_m1/g_m1, and a sine of 2 V_LO peak spends
+# (2/pi) asin of that over 2 V_LO of its period inside that range.
 proc yneg::steering_alpha {row} {
     set range [expr {2.0 * [dict get $row i_m1_ma] / [dict get $row m1_gm_ms]}]
     set swing [expr {2.0 * $op::lo_peak}]
     if {$range >= $swing} {
-        norma::fail [format "the switch pair steers over %.3f V, more than the LO's %.3f V peak" $range $swing]
+        norma::fail [format "the switch pair steers fully only past %.3f V, more than the LO's %.3f V peak" $range $swing]
     }
     expr {2.0 / acos(-1) * asin($range / $swing)}
 }

@@ -82,11 +82,11 @@ test leak_search-6 {a target that the cell cannot reach below the cap fails and 
 } -match glob -result {1 {*never meets the target -20 mS}}
 
 # The switch pair's own rise and fall fraction: 2 x 0.661 mA / 6.387 mS is a
-# steering range of 0.20698 V, and (2/pi) asin(0.20698 / 0.6) = 0.2242
+# steering range of 0.20698 V from the crossing, and (2/pi) asin(0.20698 / 0.6) = 0.2242
 test leak_search-10 {the steering fraction from the pair's current and g_m, and a range past the LO swing fails} -body {
     list [format %.4f [yneg::steering_alpha {i_m1_ma 0.661 m1_gm_ms 6.387}]] \
         [outcome {yneg::steering_alpha {i_m1_ma 1.9 m1_gm_ms 6.3}}]
-} -match glob -result {0.2242 {1 {*steers over 0.603 V, more than the LO's 0.600 V peak}}}
+} -match glob -result {0.2242 {1 {*steers fully only past 0.603 V, more than the LO's 0.600 V peak}}}
 
 # Netlists of a sized cell
 
