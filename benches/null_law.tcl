@@ -35,6 +35,10 @@ proc null_law::main {argv} {
         "G_null mS" "(9) 0.2" alpha "(9) own" "/ref" "0.2/ref" "own/ref"]
     foreach row $rows {
         dict with row {}
+        if {$failure ne ""} {
+            puts [format "%-6s %5s %4s  no null: %s" $corner $temp $vdd $failure]
+            continue
+        }
         set op [yneg::op_row $csv $corner $temp $vdd cross]
         set unit [yneg::unit $op]
         set cs [expr {[dict get $present cs] * [dict get $unit mim]}]

@@ -7,7 +7,7 @@ namespace eval norma {
     variable config_file signoff/norma_mixer.toml
     variable usages {
         op    "op ?-corners LIST? ?-temps LIST? ?-vdd LIST? ?-csv FILE?"
-        yneg  "yneg -goal im3|flicker ?-flo HZ? ?-corner CORNER? ?-temp C? ?-vdd V? ?-alpha FRACTION|steering? ?-current MA? ?-extracted FILE|none? ?-csv FILE? ?-null search|grid|none? ?-null-cell sized|present? ?-null-rounds N?"
+        yneg  "yneg -goal im3|flicker ?-flo HZ? ?-corner CORNER? ?-temp C? ?-vdd V? ?-alpha FRACTION|steering? ?-current MA? ?-extracted FILE|none? ?-csv FILE? ?-null search|grid|none? ?-null-cell sized|present? ?-null-rounds N? ?-null-cap FRACTION?"
         tile  "tile yneg|mixer"
         bench "bench NAME ?-corners LIST? ?-temps LIST? ?-schematic 0|1?"
         mc    "mc (not built yet)"

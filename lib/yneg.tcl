@@ -355,7 +355,7 @@ proc yneg {args} {
     set default_extracted [file join $norma::root build extracted norma_yneg.spice]
     set options [norma::options $args [list goal "" flo 0.9e9 corner tt temp 27 vdd 1.8 alpha 0.2 \
         current "" extracted $default_extracted csv [file join $norma::root build op op.csv] \
-        null "" null-cell sized null-rounds 2]]
+        null "" null-cell sized null-rounds 2 null-cap 0.75]]
     set goal [dict get $options goal]
     if {$goal ni {im3 flicker}} {
         norma::fail "-goal must be im3 or flicker, not '$goal'"
@@ -378,6 +378,7 @@ proc yneg {args} {
     if {![regexp {^[1-9]$} $rounds]} {
         norma::fail "-null-rounds must be a whole number from 1 to 9, not '$rounds'"
     }
+    set cap [lindex [norma::check_numbers -null-cap "cap of the null search over the M3 current" [list [dict get $options null-cap]] 0.1 1.0 ""] 0]
     set corner [dict get $options corner]
     if {[llength [norma::user_list -corner $corner]] != 1} {
         norma::fail "-corner takes one corner"
@@ -468,10 +469,10 @@ proc yneg {args} {
 
     lassign [yneg::null_cell $null_cell $present $solution $target $unit $current $counts $wiring $omega $row_cross] cell netlist_dir
     if {$null eq "search"} {
-        set found [yneg::null_search $corner $temp $vdd $row_cross $alpha $cell $netlist_dir $rounds $omega]
+        set found [yneg::null_search $corner $temp $vdd $row_cross $alpha $cell $netlist_dir $rounds $omega $cap]
         puts [yneg::null_report $corner $temp $vdd $cell $found]
     } else {
-        yneg::null_grid $cell $netlist_dir $alpha $rounds $omega
+        yneg::null_grid $cell $netlist_dir $alpha $rounds $omega $cap
     }
 }
 
@@ -729,10 +730,13 @@ proc yneg::equation_current {unit cell target cap omega} {
 # The null at one condition from its op row: the start from (9), the cap at
 # the M3 current of a side
 # The search starts from the current of (9), or from the cell's current at
-# the stand-ins' reference where the cell can't meet (9) below the cap.
-proc yneg::null_search {corner temp vdd row alpha cell netlist_dir rounds omega} {
+# the stand-ins' reference where the cell can't meet (9) below the cap. No
+# run reaches the cap, a fraction of the M3 current, since switches starved
+# by the cell give a second zero: at ss, -40 C, 2.0 V it lay near 0.76 of
+# the M3 current, with the null at 0.32.
+proc yneg::null_search {corner temp vdd row alpha cell netlist_dir rounds omega fraction} {
     set target [flicker_target $row $alpha]
-    set cap [expr {[dict get $row i_m3_ma] * 1e-3}]
+    set cap [expr {$fraction * [dict get $row i_m3_ma] * 1e-3}]
     set unit [unit $row]
     set from "(9)"
     if {[catch {equation_current $unit $cell $target $cap $omega} start options]} {
@@ -745,6 +749,7 @@ proc yneg::null_search {corner temp vdd row alpha cell netlist_dir rounds omega}
     set tag [string map {. p - m} null_${corner}_${temp}_$vdd]
     set found [leak::null_at $corner $temp $vdd $start $cap [dict get $cell m5] $netlist_dir $tag [op::jobs] $rounds]
     dict set found m3_ma [dict get $row i_m3_ma]
+    dict set found cap_ma [expr {$cap * 1e3}]
     dict set found equation_ma [expr {$start * 1e3}]
     dict set found from $from
     return $found
@@ -753,7 +758,7 @@ proc yneg::null_search {corner temp vdd row alpha cell netlist_dir rounds omega}
 proc yneg::null_report {corner temp vdd cell found} {
     dict with found {}
     set text "leakage null of the cell ([dict get $cell m4], [dict get $cell m5], [dict get $cell cs] units of M4, M5, Cs) on the schematic top at $corner, $temp C, $vdd V\n"
-    append text "  searched by the leak bench's projected output in $runs runs, below the M3 current of [format %.3f $m3_ma] mA\n"
+    append text "  searched by the leak bench's projected output in $runs runs, below [format %.3f $cap_ma] mA, a cap on the M3 current of [format %.3f $m3_ma] mA\n"
     append text [format "  %-44s %8s %8s %10s\n" "" "mA" "share" "reduction"]
     append text "  start from $from\n"
     append text [format "  %-44s %8.3f %7.1f%% %7.2f dB\n" "start, measured" $start_ma [expr {100 * $start_ma / $m3_ma}] $reduction_start_db]
@@ -766,43 +771,62 @@ proc yneg::null_report {corner temp vdd cell found} {
 
 # The search at the four supply and temperature vertices and at nominal of
 # every corner, into build/yneg/null_table.csv
-proc yneg::null_grid {cell netlist_dir alpha rounds omega} {
+proc yneg::null_grid {cell netlist_dir alpha rounds omega fraction {folder ""}} {
+    if {$folder eq ""} {
+        set folder [file join $norma::root build yneg]
+    }
     set corners [norma::spec_corners]
-    set top [file join $norma::root build yneg grid]
+    set top [file join $folder grid]
     puts "running op at every corner, -40, 27 and 125 C, 1.6, 1.8 and 2.0 V in $top"
     set rows [op::grid $corners {-40 27 125} {1.6 1.8 2.0} $top [op::jobs]]
     set csv [file join $top op.csv]
     op::csv $rows $csv
-    set path [file join $norma::root build yneg null_table.csv]
+    set path [file join $folder null_table.csv]
     set fd [open $path w]
-    puts $fd "corner,temp,vdd,i_m3_ma,alpha,start,start_ma,null_ma,null_over_start,share_pct,reduction_start_db,reduction_null_db,runs,alpha_steering,equation_steering_ma"
+    puts $fd "corner,temp,vdd,i_m3_ma,cap_ma,alpha,start,start_ma,null_ma,null_over_start,share_pct,reduction_start_db,reduction_null_db,runs,alpha_steering,equation_steering_ma,failure"
+    set failed {}
     foreach corner $corners {
         foreach {temp vdd} {27 1.8 -40 1.6 -40 2.0 125 1.6 125 2.0} {
             set row [op_row $csv $corner $temp $vdd cross]
-            set found [null_search $corner $temp $vdd $row $alpha $cell $netlist_dir $rounds $omega]
+            # a point that fails is written with its reason, and the grid goes on
+            if {[catch {null_search $corner $temp $vdd $row $alpha $cell $netlist_dir $rounds $omega $fraction} found options]} {
+                if {[dict get $options -errorcode] ne "NORMA"} {
+                    close $fd
+                    return -options $options $found
+                }
+                puts "null search at $corner, $temp C, $vdd V failed: $found"
+                lappend failed "$corner, $temp C, $vdd V"
+                puts $fd [join [list $corner $temp $vdd [format %.4f [dict get $row i_m3_ma]] \
+                    [format %.4f [expr {$fraction * [dict get $row i_m3_ma]}]] {*}[lrepeat 11 none] \
+                    [string map {, ;} $found]] ,]
+                flush $fd
+                continue
+            }
             puts [null_report $corner $temp $vdd $cell $found]
             dict with found {}
             # (9) again with the pair's own steering fraction, where it has one
             if {[catch {
                 set steering [format %.3f [steering_alpha $row]]
-                set cap [expr {[dict get $row i_m3_ma] * 1e-3}]
-                format %.4f [expr {1e3 * [equation_current [unit $row] $cell [flicker_target $row $steering] $cap $omega]}]
+                format %.4f [expr {1e3 * [equation_current [unit $row] $cell [flicker_target $row $steering] [expr {$cap_ma * 1e-3}] $omega]}]
             } steering_ma]} {
                 set steering_ma none
             }
             if {![info exists steering]} {
                 set steering none
             }
-            puts $fd [join [list $corner $temp $vdd [format %.4f $m3_ma] \
+            puts $fd [join [list $corner $temp $vdd [format %.4f $m3_ma] [format %.4f $cap_ma] \
                 [expr {$alpha eq "steering" ? [format %.3f [steering_alpha $row]] : $alpha}] \
                 [expr {$from eq "(9)" ? "equation" : "reference"}] [format %.4f $start_ma] \
                 [format %.4f $null_ma] [format %.3f [expr {$null_ma / $start_ma}]] \
                 [format %.1f [expr {100 * $null_ma / $m3_ma}]] [format %.2f $reduction_start_db] \
-                [format %.2f $reduction_null_db] $runs $steering $steering_ma] ,]
-            unset -nocomplain steering
+                [format %.2f $reduction_null_db] $runs $steering $steering_ma ""] ,]
             flush $fd
+            unset -nocomplain steering
         }
     }
     close $fd
     puts "null table: $path"
+    if {[llength $failed]} {
+        norma::fail "the null search failed at [llength $failed] of 25 points: [join $failed {; }]"
+    }
 }

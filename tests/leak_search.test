@@ -88,6 +88,40 @@ test leak_search-10 {the steering fraction from the pair's current and g_m, and 
         [outcome {yneg::steering_alpha {i_m1_ma 1.9 m1_gm_ms 6.3}}]
 } -match glob -result {0.2242 {1 {*steers fully only past 0.603 V, more than the LO's 0.600 V peak}}}
 
+# The grid with op and the search replaced by stand-ins: a point whose search
+# fails is written with its reason, the others go on, and the grid fails at
+# the end naming the point
+test leak_search-11 {a failed point of the null grid is written with its reason and fails the grid at the end} -setup {
+    foreach name {op::grid op::csv yneg::op_row yneg::null_search} {
+        rename $name ${name}_saved
+    }
+    proc op::grid {args} { return {} }
+    proc op::csv {args} {}
+    proc yneg::op_row {csv corner temp vdd lo} {
+        dict create i_m3_ma 1.7 i_m1_ma 0.66 m1_gm_ms 6.4
+    }
+    proc yneg::null_search {corner temp vdd row alpha cell netlist_dir rounds omega fraction} {
+        if {$corner eq "ss" && $temp == -40 && $vdd == 2.0} {
+            norma::fail "the projected output changes sign 2 times between I=0.1 and I=1.0, at I=0.3, at I=0.8"
+        }
+        dict create m3_ma 1.7 cap_ma 1.275 equation_ma 0.5 from "(9)" start_ma 0.5 null_ma 0.9 \
+            reduction_start_db 9.0 reduction_null_db 45.0 projected_start 0.35 projected_null 0.0 \
+            runs 14 points {{0.5 0.35} {0.9 0.0}}
+    }
+} -body {
+    set folder [scratch_dir null_grid]
+    set outcome [outcome {yneg::null_grid {m4 12 m5 32 cs 8 cc 4 rg 1} /tmp 0.2 2 5.65e9 0.75 $folder}]
+    set rows [norma::csv_rows [file join $folder null_table.csv]]
+    list $outcome [llength $rows] \
+        [lmap row $rows {expr {[dict get $row failure] eq "" ? "ok" : "[dict get $row corner] [dict get $row temp] [dict get $row vdd]"}}] \
+        [dict get [lindex $rows 7] null_ma] [dict get [lindex $rows 7] failure]
+} -cleanup {
+    foreach name {op::grid op::csv yneg::op_row yneg::null_search} {
+        rename $name {}
+        rename ${name}_saved $name
+    }
+} -result {{1 {the null search failed at 1 of 25 points: ss, -40 C, 2.0 V}} 25 {ok ok ok ok ok ok ok {ss -40 2.0} ok ok ok ok ok ok ok ok ok ok ok ok ok ok ok ok ok} none {the projected output changes sign 2 times between I=0.1 and I=1.0; at I=0.3; at I=0.8}}
+
 # Netlists of a sized cell
 
 test leak_search-7 {a sized cell gets its own top netlist and unit counts from a copy of the sizes} -body {

@@ -182,8 +182,10 @@ test yneg-command-3 {bad options each fail with exit 1 and a plain message} -bod
         [refusal {*-null search searches the leakage null, which only -goal flicker aims at*} yneg -goal im3 -null search -csv $op_csv] \
         [refusal {*-null-cell must be present or sized, not 'drawn'*} yneg -goal flicker -null-cell drawn -csv $op_csv] \
         [refusal {*-null-rounds must be a whole number from 1 to 9, not '0'*} yneg -goal flicker -null-rounds 0 -csv $op_csv] \
-        [refusal {*-null-rounds must be a whole number from 1 to 9, not '10'*} yneg -goal flicker -null-rounds 10 -csv $op_csv]
-} -result {{1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0}}
+        [refusal {*-null-rounds must be a whole number from 1 to 9, not '10'*} yneg -goal flicker -null-rounds 10 -csv $op_csv] \
+        [refusal {*cap of the null search over the M3 current '1.01' is outside*} yneg -goal flicker -null-cap 1.01 -csv $op_csv] \
+        [refusal {*cap of the null search over the M3 current '0.09' is outside*} yneg -goal flicker -null-cap 0.09 -csv $op_csv]
+} -result {{1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0}}
 
 test yneg-command-4 {a missing extracted netlist and an unreachable current each fail with exit 1} -body {
     list \

@@ -458,6 +458,18 @@ The statistic has a flat top from 0.55 to 0.61 of the null, so the stand-ins' re
 
 The first runs had one-unit replicas in the stand-ins. At 0.65 of the null they gave a sigma of 4.61 dB and a statistic of -1.49 dB, against 2.40 and 3.78 dB with four-unit replicas, and at 0.75 of the null a sigma of 7.2 dB. The mismatch of the bias replicas shifts the M3 current and the LO common mode of each sample, and with them the null. That is why the stand-ins' replicas are four units, and why `norma_bias` must match at least as well.
 
+Over the 25 points the design point gives these reductions on the schematic top (dB). The vertices are the sign-off's rows (`signoff run signoff/norma_mixer.toml` at a72371d), and the nominal points of ss, ff, sf and fs are runs of `signoff sim signoff/norma_mixer.toml leak --schematic --corner CORNER --samples 0 --at temp=27 --at vdd=1.8` on the same tree.
+
+| Corner | -40 C, 1.6 V | -40 C, 2.0 V | 27 C, 1.8 V | 125 C, 1.6 V | 125 C, 2.0 V |
+| --- | --- | --- | --- | --- | --- |
+| tt | 15.8 | 18.5 | 9.1 | 3.4 | 5.6 |
+| ss | 17.1 | 14.0 | 20.9 | 8.2 | 10.4 |
+| ff | 6.9 | 7.5 | 4.5 | -1.3 | 2.7 |
+| sf | 14.1 | 16.2 | 8.5 | 2.9 | 5.4 |
+| fs | 17.5 | 20.9 | 9.5 | 3.8 | 5.8 |
+
+The cell carries 0.38 to 0.41 mA a side at -40 C and 0.69 to 0.73 mA at 125 C, about 1.8 times more, a little above the 1.71 times of the PTAT reference. The null rises faster (see "The null table"), so the cold vertices sit near their nulls, ss, -40 C already past it, and the hot ones far short. Five hot vertices miss the 4 dB row, worst ff, 125 C, 1.6 V at -1.3 dB, where the cell-on output is larger than the cell-off one (projected output 1.16). That row stays pending with these figures until the core change that flattens the null law.
+
 At the design point the nominal reduction at tt, 27 C, 1.8 V is 9.07 dB, under the stretch figure of 10 dB, so no project row holds that point to 10 dB yet. The half-width M4 copy (`tests/faults/m4_half_width.patch`, applied to a copy with its netlists written again) gives 6.26 dB there on the schematic. It passes every row that the design meets, so it stays a listed miss with that figure.
 
 ## Benches still to build
