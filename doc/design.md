@@ -429,7 +429,7 @@ These are reductions with 200 ns of settle in each state. 20 ps is within 0.09 d
 
 ## The leakage null
 
-`yneg -goal flicker` sizes the cell from (9) and then searches the null of the cell on the schematic top with the leak bench (`-null-cell present` takes the drawn cell). The search varies the stand-in's Yneg reference so that the cell carries a chosen current, and it reads the sign of `on_projected`. The first round runs a geometric grid of `NORMA_JOBS` currents from a third to three times the start, held under 0.95 of the M3 current, where starved switches give a second zero. It must find exactly one sign change, or it fails with every figure it saw. Each further round splits the bracket into equal parts, and the null is the straight-line zero in the last bracket. One more pair of runs gives the reduction at the start and at the null, and the printed currents are the measured M4 currents of those runs. The start is the current of (9). Where the cell cannot reach (9) below the M3 current, the start is the cell's current at the stand-ins' reference.
+`yneg -goal flicker` sizes the cell from (9) and then searches the null of the cell on the schematic top with the leak bench (`-null-cell present` takes the drawn cell). The search varies the stand-in's Yneg reference so that the cell carries a chosen current, and it reads the sign of `on_projected`. The first round runs a geometric grid of `NORMA_JOBS` currents from a third to three times the start, held under 0.95 of a cap, 0.75 of the M3 current unless `-null-cap` says otherwise, because switches starved by the cell give a second zero. A first grid over the whole table with the cap at the M3 current itself found that second zero at ss, -40 C, 2.0 V between 0.66 and 0.95 of the M3 current, with the null at 0.32 of it. The search must find exactly one sign change, or it fails with every figure it saw. Each further round splits the bracket into equal parts, and the null is the straight-line zero in the last bracket. One more pair of runs gives the reduction at the start and at the null, and the printed currents are the measured M4 currents of those runs. The start is the current of (9). Where the cell cannot reach (9) below the M3 current, the start is the cell's current at the stand-ins' reference.
 
 `tclsh norma.tcl yneg -goal flicker -extracted none -null-cell present` at tt, 27 C, 1.8 V found the present cell's null in 18 runs (2.2 minutes on 8 cores):
 
