@@ -747,7 +747,9 @@ proc yneg::null_search {corner temp vdd row alpha cell netlist_dir rounds omega 
         set start [expr {[dict get $cell m5] * [leak::reference] * ($temp + 273.15) / $leak::reference_kelvin}]
     }
     set tag [string map {. p - m} null_${corner}_${temp}_$vdd]
-    set found [leak::null_at $corner $temp $vdd $start $cap [dict get $cell m5] $netlist_dir $tag [op::jobs] $rounds]
+    # a round is one run a worker, and at least four runs to bracket in
+    set count [expr {max(4, [op::jobs])}]
+    set found [leak::null_at $corner $temp $vdd $start $cap [dict get $cell m5] $netlist_dir $tag $count $rounds]
     dict set found m3_ma [dict get $row i_m3_ma]
     dict set found cap_ma [expr {$cap * 1e3}]
     dict set found equation_ma [expr {$start * 1e3}]
