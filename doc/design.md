@@ -429,16 +429,16 @@ These are reductions with 200 ns of settle in each state. 20 ps is within 0.09 d
 
 ## The leakage null
 
-`yneg -goal flicker` sizes the cell from (9) and then searches the null of the cell on the schematic top with the leak bench (`-null-cell present` takes the drawn cell). The search varies the stand-in's Yneg reference so that the cell carries a chosen current, and it reads the sign of `on_projected`. The first round runs a geometric grid of `NORMA_JOBS` currents from a third to three times the start, held under 0.95 of a cap, 0.75 of the M3 current unless `-null-cap` says otherwise, because switches starved by the cell give a second zero. A first grid over the whole table with the cap at the M3 current itself found that second zero at ss, -40 C, 2.0 V between 0.66 and 0.95 of the M3 current, with the null at 0.32 of it. The search must find exactly one sign change, or it fails with every figure it saw. Each further round splits the bracket into equal parts, and the null is the straight-line zero in the last bracket. One more pair of runs gives the reduction at the start and at the null, and the printed currents are the measured M4 currents of those runs. The start is the current of (9). Where the cell cannot reach (9) below the M3 current, the start is the cell's current at the stand-ins' reference.
+`yneg -goal flicker` sizes the cell from (9) and then searches the null of the cell on the schematic top with the leak bench (`-null-cell present` takes the drawn cell). The search varies the stand-in's Yneg reference so that the cell carries a chosen current, and it reads the sign of `on_projected`. The first round runs a geometric grid of one current a worker (`NORMA_JOBS`, and at least four) from a third to three times the start, held under 0.95 of a cap, 0.75 of the M3 current unless `-null-cap` says otherwise, because switches starved by the cell give a second zero. A first grid over the whole table with the cap at the M3 current itself found that second zero at ss, -40 C, 2.0 V between 0.66 and 0.95 of the M3 current, with the null at 0.32 of it. The search must find exactly one sign change, or it fails with every figure it saw. Each further round splits the bracket into equal parts, and the null is the straight-line zero in the last bracket. One more pair of runs gives the reduction at the start and at the null, and the printed currents are the measured M4 currents of those runs. The start is the current of (9). Where the cell cannot reach (9) below the cap, the start is the cell's current at the stand-ins' reference.
 
-`tclsh norma.tcl yneg -goal flicker -extracted none -null-cell present` at tt, 27 C, 1.8 V found the present cell's null in 18 runs (2.2 minutes on 8 cores):
+At tt, 27 C, 1.8 V, `tclsh norma.tcl yneg -goal flicker -extracted none` sized the cell from (9) with α = 0.2 to 20 M4, 54 M5 and 16 Cs units, and `tclsh norma.tcl yneg -goal flicker -extracted none -null grid -null-cell present` searched the present cell (its tt row):
 
-| | mA a side | share of the M3 current | reduction |
-| --- | --- | --- | --- |
-| the stand-ins' reference | 0.502 | 29.3% | 8.5 dB |
-| null | 0.898 | 52.5% | 50.0 dB |
+| Cell (M4, M5, Cs units) | Start | Start (mA a side) | Reduction there | Null (mA a side) | Share of the M3 current | Reduction at the null | Null over start |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sized from (9) (20, 54, 16) | current of (9) | 0.850 | 9.2 dB | 0.645 | 37.7% | 48.1 dB | 0.76 |
+| present (12, 32, 8) | the stand-ins' reference | 0.524 | 9.1 dB | 0.898 | 52.5% | 50.0 dB | 1.71 |
 
-(9) with α = 0.2 asks for -2.253 mS, which the present cell does not reach below the M3 current (the nodal form gives it at most -2.10 mS at 1.71 mA), so this search started from the reference. The search printed the projected output falling from 0.756 at 0.169 mA through 0.006 at 0.892 mA and -0.022 at 0.924 mA to -0.435 at 1.458 mA, one sign change over the range. The null of 0.898 mA is within 2% of the independent check's 0.916 mA in its own core. The same command without `-null-cell` sizes the cell from (9), here 20 M4, 54 M5 and 16 Cs units at 0.888 mA a side, and searches that cell's null.
+(9) asks for -2.253 mS. The sized cell meets it at 0.850 mA, past its null by 1.32 times, close to the independent check's 1.49 times for its (28, 74, 16) cell. The present cell does not reach -2.253 mS below the cap (the nodal form gives it -2.10 mS at the M3 current itself), so its search started from its current at the reference. At its null the nodal form gives the present cell -1.72 mS, so (9) with α = 0.2 asks 1.31 times the G_dm that cancels the leakage in this core. The sized cell's search printed the projected output falling from 0.567 at 0.286 mA through 0.042 at 0.619 mA and -0.046 at 0.673 mA to -0.957 at 1.155 mA, one sign change over the range. The present cell's null of 0.898 mA is within 2% of the independent check's 0.916 mA in its own core.
 
 ## Design point
 
