@@ -65,8 +65,9 @@ proc null::bracket {points} {
     lindex $roots 0
 }
 
-# Geometric from start/3 to 3 start, held at 0.95 cap because a second zero
-# can appear near the M3 current
+# Geometric from start/3 to 0.95 of the cap. It reaches the cap whatever the
+# start, since at ff the null lay beyond three times the cell's current at
+# its reference; the cap keeps it off the second zero near the M3 current.
 proc null::first_grid {start cap count} {
     set start [number "start current" $start]
     set cap [number "cap current" $cap]
@@ -79,7 +80,7 @@ proc null::first_grid {start cap count} {
     if {$low >= $ceiling} {
         norma::fail [format "the grid would start at I=%.6g, not below 0.95 of the cap %.6g" $low $cap]
     }
-    set high [expr {min(3.0 * $start, $ceiling)}]
+    set high $ceiling
 
     set grid {}
     for {set index 0} {$index < $count - 1} {incr index} {

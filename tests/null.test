@@ -75,16 +75,18 @@ test null-4 {one point, a repeated current and a figure that is not a finite num
 
 # Grids
 
-test null-5 {the first grid is geometric from a third to three times the start, both ends included} -body {
+# From 0.4/3 mA to 0.95 x 1.7 = 1.615 mA in four equal ratios of
+# (1.615 / 0.13333)^(1/4) = 1.865557
+test null-5 {the first grid is geometric from a third of the start to 0.95 of the cap, both ends included} -body {
     set grid [null::first_grid 0.4e-3 1.7e-3 5]
     set ratios [lmap low [lrange $grid 0 end-1] high [lrange $grid 1 end] {format %.6f [expr {$high / $low}]}]
-    list [llength $grid] [near [lindex $grid 0] [expr {0.4e-3 / 3}] 1e-12] [near [lindex $grid end] 1.2e-3 1e-12] \
+    list [llength $grid] [near [lindex $grid 0] [expr {0.4e-3 / 3}] 1e-12] [near [lindex $grid end] 1.615e-3 1e-12] \
         [llength [lsort -unique $ratios]] [lindex $ratios 0]
-} -result {5 1 1 1 1.732051}
+} -result {5 1 1 1 1.865557}
 
-test null-6 {the first grid ends at 0.95 of the cap when three times the start is above it} -body {
-    set grid [null::first_grid 0.8e-3 1.0e-3 4]
-    list [near [lindex $grid end] 0.95e-3 1e-12] [expr {[lindex $grid end] <= 0.95 * 1.0e-3}]
+test null-6 {the first grid reaches 0.95 of the cap when three times the start is far below it} -body {
+    set grid [null::first_grid 0.1e-3 2.0e-3 4]
+    list [near [lindex $grid end] 1.9e-3 1e-12] [expr {[lindex $grid end] <= 0.95 * 2.0e-3}]
 } -result {1 1}
 
 # 0.95 x 20 and 57/3 are both exactly 19.0
@@ -125,21 +127,27 @@ test null-11 {on a curved p the interpolation error shrinks with every round} -b
 } -result {1 1 1 1}
 
 test null-12 {two sign changes in range fail in round 1 and name both} -body {
-    refused_as {*changes sign 2 times between I=0.000133333 and I=0.0012, between I=0.0004 and I=0.0005769, between I=0.000832034 and I=0.0012:*} {
+    refused_as {*changes sign 2 times between I=0.000133333 and I=0.001615, between I=0.00046404 and I=0.000703225, between I=0.000703225 and I=0.0010657:*} {
         null::search dip 0.4e-3 1.7e-3 7 3
     }
 } -result {1 1}
 
 test null-13 {no sign change in range fails and lists the figures seen} -body {
-    refused_as {no sign change of the projected output between I=0.000133333 and I=0.0012: I=0.000133333 p=0.933333, I=0.000277345 p=0.861328, I=0.0005769 p=0.71155, I=0.0012 p=0.4} {
+    refused_as {no sign change of the projected output between I=0.000133333 and I=0.001615: I=0.000133333 p=0.933333, I=0.000306208 p=0.846896, I=0.000703225 p=0.648387, I=0.001615 p=0.1925} {
         null::search {linear 2.0e-3} 0.4e-3 1.7e-3 4 2
     }
 } -result {1 1}
 
+# Zero at the first current of a round and negative elsewhere
+proc first_zero {currents} {
+    lmap current $currents {expr {$current == [lindex $currents 0] ? 0.0 : -1.0}}
+}
+
 test null-14 {a grid current that hits the root stops the search there} -body {
-    set found [null::search {linear 0.4e-3} 0.4e-3 1.7e-3 3 3]
-    list [dict get $found null] [dict get $found bracket] [dict get $found runs]
-} -result {0.0004 {0.0004 0.0004} 3}
+    set found [null::search first_zero 0.4e-3 1.7e-3 3 3]
+    set low [expr {0.4e-3 / 3.0}]
+    list [expr {[dict get $found null] == $low}] [expr {[dict get $found bracket] eq [list $low $low]}] [dict get $found runs]
+} -result {1 1 3}
 
 test null-15 {no current reaches past 0.95 of the cap or the cap itself} -body {
     set ::asked {}

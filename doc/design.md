@@ -429,7 +429,7 @@ These are reductions with 200 ns of settle in each state. 20 ps is within 0.09 d
 
 ## The leakage null
 
-`yneg -goal flicker` sizes the cell from (9) and then searches the null of the cell on the schematic top with the leak bench (`-null-cell present` takes the drawn cell). The search varies the stand-in's Yneg reference so that the cell carries a chosen current, and it reads the sign of `on_projected`. The first round runs a geometric grid of one current a worker (`NORMA_JOBS`, and at least four) from a third to three times the start, held under 0.95 of a cap, 0.75 of the M3 current unless `-null-cap` says otherwise, because switches starved by the cell give a second zero. A first grid over the whole table with the cap at the M3 current itself found that second zero at ss, -40 C, 2.0 V between 0.66 and 0.95 of the M3 current, with the null at 0.32 of it. The search must find exactly one sign change, or it fails with every figure it saw. Each further round splits the bracket into equal parts, and the null is the straight-line zero in the last bracket. One more pair of runs gives the reduction at the start and at the null, and the printed currents are the measured M4 currents of those runs. The start is the current of (9). Where the cell cannot reach (9) below the cap, the start is the cell's current at the stand-ins' reference.
+`yneg -goal flicker` sizes the cell from (9) and then searches the null of the cell on the schematic top with the leak bench (`-null-cell present` takes the drawn cell). The search varies the stand-in's Yneg reference so that the cell carries a chosen current, and it reads the sign of `on_projected`. The first round runs a geometric grid of one current a worker (`NORMA_JOBS`, and at least four) from a third of the start to 0.95 of a cap, 0.75 of the M3 current unless `-null-cap` says otherwise, because switches starved by the cell give a second zero. A first grid over the whole table with the cap at the M3 current itself found that second zero at ss, -40 C, 2.0 V between 0.66 and 0.95 of the M3 current, with the null at 0.32 of it. The search must find exactly one sign change, or it fails with every figure it saw. Each further round splits the bracket into equal parts, and the null is the straight-line zero in the last bracket. One more pair of runs gives the reduction at the start and at the null, and the printed currents are the measured M4 currents of those runs. The start is the current of (9). Where the cell cannot reach (9) below the cap, the start is the cell's current at the stand-ins' reference.
 
 At tt, 27 C, 1.8 V, `tclsh norma.tcl yneg -goal flicker -extracted none` sized the cell from (9) with α = 0.2 to 20 M4, 54 M5 and 16 Cs units, and `tclsh norma.tcl yneg -goal flicker -extracted none -null grid -null-cell present` searched the present cell (its tt row):
 
