@@ -175,5 +175,5 @@ The leak bench, the null search and the design point answer four findings of the
      - The sign-off's ``leakage_reduction_mc`` on the schematic, 4.02 dB; the design document's table of the statistic against the fraction. The half-width M4 fault stays a listed miss at 6.26 dB, since the design point gives 9.07 dB, under the 10 dB that its project row would hold.
    * - F26
      - The null rises over temperature far faster than (9) with a fixed α predicts.
-     - ``yneg -null grid`` runs the search at the 25 points into ``build/yneg/null_table.csv`` with the rise and fall fraction that the switch pair's own figures give at each condition (``-alpha steering``) beside it. The design document explains the law from those figures.
-     - The null table in the design document, and the leakage rows at every vertex (pending where unmet, with the figure).
+     - ``yneg -null grid`` runs the search at the 25 points into ``build/yneg/null_table.csv``, and ``benches/null_law.tcl`` sets the cell's G_dm at each null beside (9) with a fixed α and with the pair's own steering fraction. The pair's α grows from 0.16 to 0.30, but (9) with it swings twice as far as the simulated law, so α is not the cause. The G_dm at the null moves only 1.23 times at tt while the current moves 3.3 times, because the present cell's G_dm grows as about the 0.4th power of its current and falls with temperature. ``yneg`` keeps a fixed α, and the cell, not the equation, is what the next change of the core must address.
+     - The null table and the temperature law in the design document (23 nulls, none at ff, 125 C under 0.90 of the M3 current), and the leakage rows at every vertex, pending where unmet with the figure.

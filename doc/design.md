@@ -440,6 +440,40 @@ At tt, 27 C, 1.8 V, `tclsh norma.tcl yneg -goal flicker -extracted none` sized t
 
 (9) asks for -2.253 mS. The sized cell meets it at 0.850 mA, past its null by 1.32 times, close to the independent check's 1.49 times for its (28, 74, 16) cell. The present cell does not reach -2.253 mS below the cap (the nodal form gives it -2.10 mS at the M3 current itself), so its search started from its current at the reference. At its null the nodal form gives the present cell -1.72 mS, so (9) with α = 0.2 asks 1.31 times the G_dm that cancels the leakage in this core. The sized cell's search printed the projected output falling from 0.567 at 0.286 mA through 0.042 at 0.619 mA and -0.046 at 0.673 mA to -0.957 at 1.155 mA, one sign change over the range. The present cell's null of 0.898 mA is within 2% of the independent check's 0.916 mA in its own core.
 
+### The null table
+
+`tclsh norma.tcl yneg -goal flicker -extracted none -null grid -null-cell present` (at 740fc61, with the first grid from a third to three times the start and the cap at 0.75 of the M3 current) found the present cell's null at 17 of the 25 points. At the other eight the null lay above its cap. Seven of them were searched again one by one at 7d912ed with `-null-cap 0.95` and the same op figures (`-csv` of the grid's `op.csv`), where the first grid reaches 0.95 of the cap. At ff, 125 C, neither search found a null: the projected output was still 0.28 at 2.70 mA (1.6 V) and 0.07 at 2.76 mA (2.0 V), 0.90 of the M3 current. The table gives the null in mA a side and, in brackets, its share of the M3 current of a side at the LO crossing (`*`: from the single searches).
+
+| Corner | -40 C, 1.6 V | -40 C, 2.0 V | 27 C, 1.8 V | 125 C, 1.6 V | 125 C, 2.0 V |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.491 (40%) | 0.484 (39%) | 0.898 (52%) | 1.607 (70%) * | 1.612 (69%) * |
+| ss | 0.331 (32%) | 0.326 (31%) | 0.580 (40%) | 1.048 (55%) | 1.036 (54%) |
+| ff | 0.952 (63%) | 0.943 (61%) | 1.698 (78%) * | none under 2.70 (90%) | none under 2.76 (90%) |
+| sf | 0.513 (41%) | 0.508 (40%) | 0.939 (53%) | 1.632 (69%) * | 1.663 (70%) * |
+| fs | 0.475 (40%) | 0.468 (39%) | 0.872 (52%) | 1.590 (70%) * | 1.579 (68%) |
+
+Every null found is deep, 47.7 to 55.7 dB. The null rises 3.3 times from -40 to 125 C at tt, as the independent check found, stands at 0.65 times tt at ss and 1.9 times at ff, and moves by less than 2% from 1.6 to 2.0 V.
+
+### The temperature law
+
+`tclsh benches/null_law.tcl` sets beside each null the present cell's G_dm at its null current (nodal form on the schematic, from the grid's `op` figures) and the G_neg that (9) asks with α = 0.2 and with the switch pair's own steering fraction (`yneg::steering_alpha`). At tt, as ratios to 27 C, 1.8 V:
+
+| tt | Null current | G_dm at the null | (9), α = 0.2 | α of the pair | (9), that α |
+| --- | --- | --- | --- | --- | --- |
+| -40 C, 1.6 V | 0.55 | 0.87 | 0.89 | 0.161 | 0.71 |
+| 27 C, 1.8 V | 1 (0.898 mA) | 1 (-1.718 mS) | 1 (-2.253 mS) | 0.212 | 1 (-2.368 mS) |
+| 125 C, 1.6 V | 1.79 | 1.07 | 1.13 | 0.295 | 1.50 |
+
+The G_dm that cancels the leakage moves only from 0.87 to 1.07 of its tt value over temperature, and over all 23 nulls from -1.33 to -1.90 mS, while the current moves five times. (9) with a fixed α follows that G_dm law within 6% at tt, 7% at sf and 11% at ss. The pair's own α grows from 0.16 to 0.30 with temperature, as the review suspected, but (9) with it swings from 0.71 to 1.50, twice the simulated law, so α is not what sets the null, and `yneg` keeps a fixed α (`-alpha steering` stays for this study). At ff, against its scale at tt, (9) with α = 0.2 asks 21 to 26% more than the null needs.
+
+What sets the current law is the cell's own G_dm against its current. At fixed sizes it rises only as about the 0.4th power of the current (-1.207 mS at 0.384 mA and -1.718 mS at 0.898 mA at tt, 27 C), because the M4 units leave moderate inversion, and at a fixed current it falls with temperature as the mobility falls, which is why the cell's G_dm under the PTAT reference was flat. So 7% more G_dm at 125 C takes 1.79 times the current, and 13% less at -40 C takes 0.55 times. (9) is off by a nearly constant factor of 1.31 in G at tt, so the equation's error is a scale, which the null search measures.
+
+This is what the table means for the design:
+
+- **Bias law.** No blend of PTAT (1.71 times from -40 to 125 C) and constant-gm current follows a current law of 3.3 times over temperature and 1.9 times from tt to ff with one trim code, and the hot vertices miss the 4 dB row at the design point for that reason. The G_dm law (1.23 times at tt) is one a blend can follow, so the cell should be the one whose G_dm grows in proportion to its current: more M4 units at a lower current density, which is the direction of the sized cell (20 M4 units at 0.645 mA for its null at tt).
+- **Current budget.** The present cell's null takes 31 to 41% of the M3 current cold, 40 to 54% at 27 C and 54 to 78% hot or fast, and at ff, 125 C more than 90%. At 0.58 of the null it would need about 0.93 mA a side at tt, 125 C and 0.98 mA at ff, 27 C, against the 0.25 to 0.5 mA that the budget gives the cell, and at ff, 125 C, 2.0 V, where the M3 pair draws 6.1 mA, the cell cannot reach its null at all.
+- **Headroom.** The cell's current leaves the switches. At a 70 to 78% share each switch carries 11 to 15% of the M3 current at the crossing, where the switch pair's gain falls, and near 76% of the M3 current at ss, -40 C, 2.0 V the starved switches gave the second zero that caps the search. The tails stay near 0.3 V in both states of the enable by construction of the stand-ins, so M3's headroom is not what limits the cell here, but M4's Vsd margin falls as its current rises.
+
 ## Design point
 
 The cell does not sit on its null. On a deep null each mismatch sample's reduction is set by the residual that mismatch leaves, so its spread in dB is wide, and the row over 40 samples judges the mean minus three sigma. The reference was therefore chosen by that statistic. Each row of the table is a run of `signoff sim signoff/norma_mixer.toml leak --schematic --corner tt --samples 40 --at temp=27 --at vdd=1.8` in a copy of the tree with the stand-ins' reference changed, and the statistic is taken from the 40 samples' reductions, with the sample sigma as the sign-off takes it. The fraction is the nominal run's M4 current over the null of 0.898 mA.
