@@ -379,6 +379,20 @@ These are the times of `bash .ci/run` on two fresh clones of the commit that bro
 
 One admittance run of the extracted cell, `ngspice -b run.sp` in the tt run folder on one core, takes 3.2 s including the model load. Our tests include the tt model files one by one, as the sign-off's run decks do, so each deck of a test loads its models in about 0.2 s.
 
+### With the leak bench
+
+The leak bench adds 61 runs to the sign-off: the 20 vertices of `leakage_reduction`, the nominal tt point that the stretch row reads, and the 40 mismatch samples of `leakage_reduction_mc`. `bash .ci/run` on fresh clones of 8a44542, one under `taskset -c 0,1` and one under `taskset -c 2-7`, with the first seven minutes of the 2-core run beside the 6-core one, gave:
+
+| Stage | 6 cores (s) | 2 cores (s) |
+| --- | --- | --- |
+| DRC, LVS and extraction of norma_yneg | 47 | 14 |
+| spec rows, 61 leak runs with their post step, 5 admittance and 20 enable runs | 419 | 1150 |
+| planted faults | 0 | 1 |
+| our tests | 26 | 27 |
+| whole `.ci/run`, wall | 446 | 1179 |
+
+Against the 35 s that the spec rows took on 2 cores before, the leak bench adds about 1,115 s on 2 cores, 37 core-seconds a run, or 18.6 of the 60 minutes that CI may take. A run is two transients of 250 and 300 ns at a 20 ps step on the schematic top. The architecture's estimate for the `"c"` top was 95 single-core minutes for the leak rows and the Monte Carlo, and the schematic top takes 37.
+
 ## Enable
 
 The `yneg_enable` bench runs two operating points, with `en` high and with `en` low, and prints the current that the cell draws from its own supply source. The reference diode of the M5 bias has a separate source, so it is not counted. The project row `yneg_off_current` holds the off current under 1 uA at the four supply and temperature vertices of every corner. A schematic run at tt, 27 C, 1.8 V (`signoff sim signoff/norma_mixer.toml yneg_enable --schematic --corner tt`) gave 0.769 mA on and 0.17 nA off, and at ff, 125 C, 2.0 V 0.807 mA on and 4.2 nA off.
