@@ -116,8 +116,16 @@ proc leak::figures {off on} {
         on_projected [expr {($on_re * $off_re + $on_im * $off_im) / ($off_mag * $off_mag)}]
 }
 
-proc leak::main {argv} {
+# The 5 MHz bins of the cell-off and cell-on windows that a run wrote in dir
+proc leak::bins {dir} {
     variable frequency
+    lmap state {off on} {
+        set path [file join $dir leak_$state.txt]
+        bin [last_window [samples $path] $path] $frequency
+    }
+}
+
+proc leak::main {argv} {
     if {[llength $argv] > 1} {
         norma::fail "usage: tclsh benches/leak_post.tcl ?DIR?"
     }
@@ -128,12 +136,7 @@ proc leak::main {argv} {
     } else {
         norma::fail "SIGNOFF_DIR is not set; this script runs under signoff as the leak bench's post step"
     }
-    set bins {}
-    foreach state {off on} {
-        set path [file join $dir leak_$state.txt]
-        lappend bins [bin [last_window [samples $path] $path] $frequency]
-    }
-    dict for {name value} [figures {*}$bins] {
+    dict for {name value} [figures {*}[bins $dir]] {
         puts [format "%s = %.6e" $name $value]
     }
 }

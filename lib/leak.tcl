@@ -94,7 +94,6 @@ proc leak::printed {output names where} {
 # Runs the deck at each reference side by side, one folder a run, and returns
 # a list of figure dicts in the order of the references
 proc leak::run {corner temp vdd references tag {netlist_dir ""}} {
-    variable frequency
     norma::need ngspice
     set runs {}
     set index 0
@@ -117,12 +116,7 @@ proc leak::run {corner temp vdd references tag {netlist_dir ""}} {
             }
         }
         set row [printed $output {i_m4_off_ma i_m4_on_ma v_tail_off_v v_tail_on_v} $where]
-        set bins {}
-        foreach state {off on} {
-            set path [file join $dir leak_$state.txt]
-            lappend bins [bin [last_window [samples $path] $path] $frequency]
-        }
-        lappend figures [dict merge $row [figures {*}$bins]]
+        lappend figures [dict merge $row [figures {*}[bins $dir]]]
     }
     return $figures
 }
