@@ -91,6 +91,22 @@ proc leak::printed {output names where} {
     return $figures
 }
 
+# A run fails on a nonzero status and on an error line in either stream:
+# ngspice prints a model's evaluation error to its standard output, and the
+# sign-off voids such a run.
+proc leak::check_streams {status output errors where} {
+    if {$status ne "0"} {
+        norma::fail "$where: $status"
+    }
+    foreach {stream text} [list "standard error" $errors output $output] {
+        foreach line [split $text \n] {
+            if {[regexp -nocase $op::error_pattern $line]} {
+                norma::fail "$where, $stream: ngspice says '[string trim $line]'"
+            }
+        }
+    }
+}
+
 # Runs the deck at each reference side by side, one folder a run, and returns
 # a list of figure dicts in the order of the references
 proc leak::run {corner temp vdd references tag {netlist_dir ""}} {
@@ -107,14 +123,7 @@ proc leak::run {corner temp vdd references tag {netlist_dir ""}} {
         lassign $run name dir
         lassign [dict get $results $name] status output errors
         set where "leak run $dir"
-        if {$status ne "0"} {
-            norma::fail "$where: $status"
-        }
-        foreach line [split $errors \n] {
-            if {[regexp -nocase $op::error_pattern $line]} {
-                norma::fail "$where: ngspice says '$line'"
-            }
-        }
+        check_streams $status $output $errors $where
         set row [printed $output {i_m4_off_ma i_m4_on_ma v_tail_off_v v_tail_on_v} $where]
         lappend figures [dict merge $row [figures {*}[bins $dir]]]
     }
@@ -141,8 +150,8 @@ proc leak::evaluate {condition currents} {
     return $values
 }
 
-# The null at one condition: the search from start (A a side, from the
-# design equation) below cap (the M3 current), then one run each at the start
+# The null at one condition: the search from start (A a side) below cap (a
+# fraction of the M3 current), then one run each at the start
 # and at the null for their reductions. The currents printed are the
 # measured M4 currents of those runs.
 proc leak::null_at {corner temp vdd start cap m5 netlist_dir tag count rounds} {

@@ -61,6 +61,13 @@ test leak_search-4 {a printed figure missing, printed twice or not a number fail
         [outcome {leak::printed "i_m4_on_ma = nan\n" {i_m4_on_ma} run}]
 } -result {{0 {i_m4_on_ma 6.9e-01 v_tail_on_v 3.9e-01}} {1 {run: 0 lines give i_m4_off_ma, one is needed}} {1 {run: 2 lines give i_m4_on_ma, one is needed}} {1 {run: figure i_m4_on_ma is 'nan', not a finite number}}}
 
+test leak_search-12 {a run with an error line on either stream or a nonzero status fails} -body {
+    list [outcome {leak::check_streams 0 "i_m4_on_ma = 0.5\n" "" run}] \
+        [outcome {leak::check_streams 0 "Error: 5.6e+211, 2 out of range for ^\n" "" run}] \
+        [outcome {leak::check_streams 0 "" "Error: singular matrix" run}] \
+        [outcome {leak::check_streams "ngspice exited with 1" "" "" run}]
+} -result {{0 {}} {1 {run, output: ngspice says 'Error: 5.6e+211, 2 out of range for ^'}} {1 {run, standard error: ngspice says 'Error: singular matrix'}} {1 {run: ngspice exited with 1}}}
+
 # Start of the search
 
 # A unit with the rounded tt figures of op, as in yneg_equations.test
