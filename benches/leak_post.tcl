@@ -6,6 +6,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib common.tcl]
+source [file join $root lib dft.tcl]
 
 namespace eval leak {
     # tone frequency and amplitude, as Vtone in benches/leak.sp
@@ -17,77 +18,18 @@ namespace eval leak {
     variable off_floor 0.01
 }
 
-# Samples of one wrdata file as a flat list {t0 v0 t1 v1 ...}. Each line
-# holds a time and a value; anything else fails.
+# The shared DFT code: samples, the last window and the bin
 proc leak::samples {path} {
-    set text [norma::read_file $path]
-    set samples {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2
-                || ![norma::decimal [lindex $fields 0]] || ![norma::decimal [lindex $fields 1]]} {
-            norma::fail "$path: line $number is '[string trim $line]', not a time and a value"
-        }
-        lappend samples {*}$fields
-    }
-    if {![llength $samples]} {
-        norma::fail "$path holds no samples"
-    }
-    return $samples
+    dft::samples $path
 }
 
-# The samples of the last window of the run, without its closing sample, so
-# that they cover exactly one period. The step must be uniform, as linearize
-# leaves it, and the run must be at least one window long.
 proc leak::last_window {samples {where samples}} {
     variable window
-    set count [expr {[llength $samples] / 2}]
-    if {$count < 3} {
-        norma::fail "$where: $count samples, too few for a window"
-    }
-    set first [lindex $samples 0]
-    set last [lindex $samples end-1]
-    set step [expr {[lindex $samples 2] - $first}]
-    if {$step <= 0} {
-        norma::fail "$where: time does not rise at the start"
-    }
-    set per_window [expr {$window / $step}]
-    set points [expr {round($per_window)}]
-    if {abs($per_window - $points) > 1e-6 * $points} {
-        norma::fail "$where: a step of $step s does not divide the ${window} s window"
-    }
-    set previous {}
-    foreach {t v} $samples {
-        if {$previous ne "" && abs(($t - $previous) - $step) > 1e-6 * $step} {
-            norma::fail "$where: the step is not uniform at t = $t s; the deck must linearize"
-        }
-        set previous $t
-    }
-    if {$count < $points + 1} {
-        norma::fail "$where: the run ends at $last s, shorter than one window of $window s"
-    }
-    lrange $samples [expr {2 * ($count - $points - 1)}] end-2
+    dft::last_window $samples $window $where
 }
 
-# Bin of one frequency over the samples, as {re im} of the amplitude, with the
-# phase referred to t = 0 of the run, so that two runs with the same sources
-# compare in phase whatever their settle
 proc leak::bin {samples frequency} {
-    set omega [expr {2 * acos(-1) * $frequency}]
-    set re 0.0
-    set im 0.0
-    set count 0
-    foreach {t v} $samples {
-        set re [expr {$re + $v * cos($omega * $t)}]
-        set im [expr {$im - $v * sin($omega * $t)}]
-        incr count
-    }
-    list [expr {2.0 * $re / $count}] [expr {2.0 * $im / $count}]
+    dft::bin $samples $frequency
 }
 
 # Figures of the two states from their bins: the levels over the tone, the

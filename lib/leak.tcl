@@ -36,18 +36,29 @@ proc leak::reference {} {
     expr {$value * [dict get {"" 1.0 u 1e-6 n 1e-9} $suffix]}
 }
 
-# One run deck as the sign-off builds it from benches/leak.sp: the corner's
-# model files one by one, the temperature and supply, the schematic top, and
-# the stand-ins inline with the given reference
-proc leak::deck {corner temp vdd reference {netlist_dir ""}} {
+# One run deck as the sign-off builds it from benches/leak.sp (or another
+# bench's deck): the corner's model files one by one, the temperature and
+# supply, the schematic top, and the stand-ins inline with the given reference.
+# params is a dict of the deck's own .param lines to set, each of which must
+# be there exactly once.
+proc leak::deck {corner temp vdd reference {netlist_dir ""} {deck ""} {params {}}} {
     variable deck_path
+    if {$deck eq ""} {
+        set deck $deck_path
+    }
     if {$netlist_dir eq ""} {
         set netlist_dir [file join $norma::root netlist]
     }
     set netlist_path [file join $netlist_dir norma_mixer.spice]
-    set body [norma::read_file $deck_path]
+    set body [norma::read_file $deck]
+    dict for {name value} $params {
+        set count [regsub -all -line "^\\.param $name = \\S+\$" $body ".param $name = $value" body]
+        if {$count != 1} {
+            norma::fail "[file tail $deck] sets .param $name $count times, not once"
+        }
+    }
     set lines [split $body \n]
-    set text "* leak at $corner, $temp C, $vdd V, reference $reference A\n"
+    set text "* [file rootname [file tail $deck]] at $corner, $temp C, $vdd V, reference $reference A\n"
     foreach line [op::model_lines $corner] {
         append text $line\n
     }
@@ -62,7 +73,7 @@ proc leak::deck {corner temp vdd reference {netlist_dir ""}} {
         }
     }
     if {$found != 1} {
-        norma::fail "[file tail $deck_path] includes the stand-ins $found times, not once"
+        norma::fail "[file tail $deck] includes the stand-ins $found times, not once"
     }
     return $text
 }
