@@ -14,7 +14,9 @@
 .param p_rf = -40
 .param vrf = {sqrt(2 * 50 * 1e-3 * pwr(10, p_rf / 10))}
 .param settle = 200n
+.param step = 20p
 .csparam t_settle = {settle}
+.csparam t_step = {step}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -47,7 +49,7 @@ Cifn ifn 0 100f
 set num_threads=1
 save v(ifp) v(ifn) v(rfpx) v(rfnx) v(xdut.ta) @m.xdut.xyneg.xm4a_1.x0.msky130_fd_pr__pfet_01v8[id]
 let t_end = t_settle + 50n
-tran 20p $&t_end 0 20p
+tran $&t_step $&t_end 0 $&t_step
 let t_m4 = t_settle - 1.111n
 meas tran i4 avg @m.xdut.xyneg.xm4a_1.x0.msky130_fd_pr__pfet_01v8[id] from=$&t_m4 to=$&t_settle
 meas tran vt avg v(xdut.ta) from=$&t_settle to=$&t_end

@@ -16,6 +16,11 @@
 .param p_tone = -30
 .param tone2 = 1
 .param vtone = {sqrt(2 * 50 * 1e-3 * pwr(10, p_tone / 10))}
+* settle before the 400 ns window, and the fixed maximum step
+.param settle = 200n
+.param step = 20p
+.csparam t_settle = {settle}
+.csparam t_step = {step}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -49,9 +54,11 @@ Cifn ifn 0 100f
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(rfpx) v(rfnx) v(xdut.ta) @m.xdut.xyneg.xm4a_1.x0.msky130_fd_pr__pfet_01v8[id]
-tran 20p 600n 0 20p
-meas tran i4 avg @m.xdut.xyneg.xm4a_1.x0.msky130_fd_pr__pfet_01v8[id] from=198.889n to=200n
-meas tran vt avg v(xdut.ta) from=200n to=600n
+let t_end = t_settle + 400n
+tran $&t_step $&t_end 0 $&t_step
+let t_m4 = t_settle - 1.111n
+meas tran i4 avg @m.xdut.xyneg.xm4a_1.x0.msky130_fd_pr__pfet_01v8[id] from=$&t_m4 to=$&t_settle
+meas tran vt avg v(xdut.ta) from=$&t_settle to=$&t_end
 let i_m4_ma = i4 * n4 * 1e3
 let v_tail_v = vt
 print i_m4_ma v_tail_v
