@@ -9,7 +9,7 @@ namespace eval norma {
         op    "op ?-corners LIST? ?-temps LIST? ?-vdd LIST? ?-csv FILE?"
         yneg  "yneg -goal im3|flicker ?-flo HZ? ?-corner CORNER? ?-temp C? ?-vdd V? ?-alpha FRACTION|steering? ?-current MA? ?-extracted FILE|none? ?-csv FILE? ?-null search|grid|none? ?-null-cell sized|present? ?-null-rounds N? ?-null-cap FRACTION?"
         tile  "tile yneg|mixer"
-        bench "bench NAME ?-corners LIST? ?-temps LIST? ?-schematic 0|1?"
+        bench "bench NAME ?-corners LIST? ?-temps LIST? ?-schematic 0|1? ?-levels LIST|none?"
         mc    "mc (not built yet)"
         views "views (not built yet)"
     }

@@ -146,6 +146,48 @@ test iip3-12 {an amplitude that is not a number fails} -body {
     list [catch {iip3::figures 20e-3 20e-3 1e-6 NaN 10e-3 10e-3} message] $message
 } -result {1 {the high product amplitude is 'NaN', not a positive number}}
 
+# The power sweep of bench iip3
+
+source [file join $::root lib bench.tcl]
+
+# The made-up run above at -30 dBm and one 10 dB lower, whose products fell
+# 30 dB: rows give the fundamental and the larger product in dBm (50 ohm)
+test iip3-14 {sweep rows take the fundamental and the larger product of each level} -body {
+    set lower [iip3_folder lower 6.32456e-3 6.32456e-3 0.632456e-6 0.316228e-6 3.16228e-3 3.16228e-3]
+    lmap row [sweep::rows {-30 -40} [list $iip3_low_worse $lower]] {
+        lmap value $row {string map {-0.00 0.00} [format %.2f $value]}
+    }
+} -result {{-30.00 -30.00 -23.98 -83.98 0.00} {-40.00 -40.00 -33.98 -113.98 0.00}}
+
+test iip3-15 {the plot writes its table and a PNG} -body {
+    set dir [scratch_dir iip3_plot]
+    set rows {{-40 -40 -34 -114 0} {-30 -30 -24 -84 0} {-20 -20 -14 -55 0.5}}
+    set png [sweep::plot $rows [file join $dir sweep.csv] [file join $dir sweep.png] "made-up rows"]
+    set fd [open $png rb]
+    set magic [read $fd 4]
+    close $fd
+    list [string range $magic 1 3] [llength [split [string trim [norma::read_file [file join $dir sweep.csv]]] \n]]
+} -result {PNG 4}
+
+test iip3-16 {a sweep without its reference level fails} -body {
+    set dir [scratch_dir iip3_plot_no_reference]
+    list [catch {sweep::plot {{-40 -40 -34 -114 0} {-20 -20 -14 -55 0.5}} \
+        [file join $dir sweep.csv] [file join $dir sweep.png] none} message] $message
+} -result {1 {the sweep has no row at the reference level of -30 dBm}}
+
+test iip3-17 {a garbled sweep row fails} -body {
+    set dir [scratch_dir iip3_plot_garbled]
+    list [catch {sweep::plot {{-40 -40 -34 -114 0} {-30 -30 -24 nan 0}} \
+        [file join $dir sweep.csv] [file join $dir sweep.png] none} message] $message
+} -result {1 {sweep row '-30 -30 -24 nan 0' holds 'nan', not a number}}
+
+test iip3-18 {bench iip3 refuses a tone power that is not a number or out of range} -body {
+    lassign [norma_run bench iip3 -levels {-30 x}] code_word word
+    lassign [norma_run bench iip3 -levels {-30 0.5}] code_high high
+    list $code_word [string match "*tone power 'x' is not a decimal number*" $word] \
+        $code_high [string match "*tone power '0.5' is outside -60 to 0 dBm*" $high]
+} -result {1 1 1 1}
+
 # The floor: ngspice at tt
 
 source [file join $::root lib leak.tcl]
