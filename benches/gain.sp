@@ -13,7 +13,7 @@
 .param en_state = 1
 .param p_rf = -40
 .param vrf = {sqrt(2 * 50 * 1e-3 * pwr(10, p_rf / 10))}
-.param settle = 200n
+.param settle = 100n
 .param step = 20p
 .csparam t_settle = {settle}
 .csparam t_step = {step}

@@ -4,8 +4,8 @@
 * a differential sine at 0.9 GHz, 0.3 V peak on each pin, AC-coupled. The IF
 * tones sit at 20 and 25 MHz and the third-order products at 15 and 30 MHz,
 * all whole multiples of the 2.5 MHz bin of the 400 ns window, which follows
-* a settle of 200 ns (the M4 gates recover through Rg and Cc with a time
-* constant of about 60 ns). The post step, benches/iip3_post.tcl, takes the
+* a settle of 300 ns (the M4 gates recover through Rg and Cc after the LO
+* starts, slowest at ss, -40 C, 1.6 V). The post step, benches/iip3_post.tcl, takes the
 * bins of the differential IF output and of the differential source from the
 * linearized samples written here. Settle, step and level were chosen from the
 * sensitivity runs that the design document gives (section "The iip3 bench").
@@ -17,7 +17,7 @@
 .param tone2 = 1
 .param vtone = {sqrt(2 * 50 * 1e-3 * pwr(10, p_tone / 10))}
 * settle before the 400 ns window, and the fixed maximum step
-.param settle = 200n
+.param settle = 300n
 .param step = 20p
 .csparam t_settle = {settle}
 .csparam t_step = {step}
