@@ -41,7 +41,7 @@ Cifn ifn 0 100f
 
 * Starting guesses for the operating point, as in the leak bench
 .nodeset v(g3)=0.88 v(locm)=1.2 v(lop)=1.2 v(lon)=1.2 v(lo1a)=1.2 v(rfp)=0.88 v(rfn)=0.88
-.nodeset v(xdut.ta)=0.3 v(xdut.tb)=0.3 v(ifp)=1.3 v(ifn)=1.3 v(nba)=0.9
+.nodeset v(xdut.ta)=0.3 v(xdut.tb)=0.3 v(ifp)=1.3 v(ifn)=1.3
 
 * Gear integration at a fixed maximum step of 20 ps
 .option method=gear klu

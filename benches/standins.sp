@@ -9,7 +9,8 @@
 .param vtail = 0.3
 .param vgate4 = 0.1
 .param iyneg = 17.2u
-.param k3 = 0.87
+.param i3 = 67.1u
+.param rsh_nom = 325
 .param vsa = 1.1
 
 * gate bias of M4
@@ -22,25 +23,15 @@ XMyref_2 vbp vbp vdd vdd leaf_pfet_long
 XMyref_3 vbp vbp vdd vdd leaf_pfet_long
 XMyref_4 vbp vbp vdd vdd leaf_pfet_long
 
-* constant-gm current: beta multiplier with one leaf_rload segment and an
-* ideal mirror. The mirror passes positive current only, since the kit's
-* junctions otherwise give a second solution with both devices reversed.
-XMbeta_a nba nba 0 0 leaf_nfet_long
-XMbeta_b1 nbd nba nbs 0 leaf_nfet_long
-XMbeta_b2 nbd nba nbs 0 leaf_nfet_long
-XMbeta_b3 nbd nba nbs 0 leaf_nfet_long
-XMbeta_b4 nbd nba nbs 0 leaf_nfet_long
-XRbeta nbs 0 0 leaf_rload
-Ebeta nbdx 0 nba 0 1
-Vbeta nbdx nbd 0
-Bbeta 0 nba I = max(i(vbeta), 0)
-Ibeta_start 0 nba 100n
-
-* M3 gate: four diode-connected replica units, each carrying k3 times the
-* beta current.
-* Its Vds is its Vgs, near 0.9 V, where M3 sits at the tail voltage, so k3
-* carries the difference that channel-length modulation makes at tt.
-F3 0 d3 Vbeta {4 * k3}
+* M3 gate: four diode-connected replica units on a current that does not
+* move with temperature or supply, a voltage over a res_high_po resistor with
+* its temperature coefficient cancelled, so it follows that resistor's process
+* corner alone (rsh_nom over the corner's sheet resistance). A constant-gm
+* current here raised the M3 current 1.8 times from tt nominal to ff, 125 C,
+* and the leakage null about as its square (design document, "The core
+* decision"). The replica's Vds is its Vgs, near 0.9 V, so i3 a unit puts
+* 1.71 mA a side into M3 at the tail voltage at tt, 27 C.
+I3 0 d3 {4 * i3 * rsh_nom / sw_sky130_fd_pr__res_high_po_rs}
 V3 d3 g3 0
 XM3rep_1 g3 g3 0 0 leaf_nfet
 XM3rep_2 g3 g3 0 0 leaf_nfet

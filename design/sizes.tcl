@@ -27,9 +27,9 @@ set size(yneg.m5_rows)      2
 set size(yneg.dummies)      2
 
 # Gilbert core, unit counts per device, dummies at each end of a row
-set size(core.sw_units)     12
+set size(core.sw_units)     16
 set size(core.m3_units)     36
-set size(core.load_segments) 4
+set size(core.load_segments) 6
 set size(core.sw_rows)      1
 set size(core.m3_rows)      2
 set size(core.dummies)      2

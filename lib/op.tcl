@@ -484,7 +484,7 @@ proc op::deck {corner temps vdds cells {models {}} {states {}}} {
         append text $line\n
     }
     append text ".option reltol=1e-6 vntol=1e-9 abstol=1e-14\n"
-    append text ".nodeset v(g3)=0.9 v(locm)=1.3 v(ta)=0.3 v(tb)=0.3 v(nba)=0.9\n"
+    append text ".nodeset v(g3)=0.9 v(locm)=1.3 v(ta)=0.3 v(tb)=0.3\n"
     append text "\n.control\nset num_threads=1\n"
     set op_lines [op_lines $core $yneg]
     set ac_names {g_tail_ms c_tail_ff g_neg_ms c_neg_ff g_tail_cm_ms c_tail_cm_ff g_cm_ms c_cm_ff}

@@ -122,7 +122,7 @@ test netlist-12 {the core at the committed sizes: widths, cross-connected drains
         [lsort -unique [lmap line [core_lines $path {XM[12][ab]_*}] {string cat [string range [lindex $line 0] 0 3] ":" [lindex $line 1]}]] \
         [llength [core_lines $path {X* lo1a *}]] [llength [core_lines $path {XM1a_* ifp lo1a ta vss leaf_nfet}]] \
         [llength [core_lines $path {XRl[ab]_* vdd if[pn] vss leaf_rload}]] [llength [core_lines $path {*res_high_po_1p41 l=5.75}]]
-} -result {0 {24.0 24.0 24.0 24.0 72.0 72.0} {XM1a:ifp XM1b:ifn XM2a:ifn XM2b:ifp} 12 12 8 1}
+} -result {0 {32.0 32.0 32.0 32.0 72.0 72.0} {XM1a:ifp XM1b:ifn XM2a:ifn XM2b:ifp} 16 16 12 1}
 
 test netlist-13 {a core size just past a limit or off the kit's resistor widths fails and names its entry} -body {
     lmap {case entry} {

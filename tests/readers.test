@@ -13,7 +13,7 @@ test readers-1 {the specification's corners and kit} -body {
 
 test readers-2 {the configuration's benches} -body {
     norma::block_names [file join $::root signoff norma_mixer.toml] bench
-} -result {admittance leak yneg_enable}
+} -result {admittance gain iip3 leak yneg_enable}
 
 test readers-3 {a corner block without a name fails and does not take the next block's} -body {
     norma::spec_corners [case limits_corner_without_name.toml]

@@ -23,7 +23,7 @@ proc standin_states {corner temp vdd} {
     append text ".include [file join $::root benches standins.sp]\n"
     append text "Vdd vdd 0 {vdd}\nVen yneg_en 0 {en_state * vdd}\n"
     append text "Xdut vdd 0 rfp rfn lop lon lo1a ifp ifn yneg_en g3 locm vbp vg4 norma_mixer\n"
-    append text ".nodeset v(g3)=0.88 v(locm)=1.2 v(xdut.ta)=0.3 v(xdut.tb)=0.3 v(nba)=0.9\n"
+    append text ".nodeset v(g3)=0.88 v(locm)=1.2 v(xdut.ta)=0.3 v(xdut.tb)=0.3\n"
     append text ".control\nset num_threads=1\n"
     foreach state {off on} {
         if {$state eq "on"} {
@@ -73,10 +73,11 @@ test standins-5 {the M5 copy behind the enable copy carries the share with yneg_
     list [expr {abs($share_off) < 1e-3 * abs($share_on)}] [expr {abs($share_on) > 40e-6}]
 } -result {1 1}
 
+# op gives 0.313 V at the LO crossing at tt, 27 C, 1.8 V for the committed core
 test standins-2 {at tt, 27 C, 1.8 V the tail sits within 10 mV of op's crossing figure in both states} -body {
     set states [standin_states tt 27 1.8]
     dict with states {}
-    list [expr {abs($tail_off - 0.303) < 0.01}] [expr {abs($tail_on - 0.303) < 0.01}]
+    list [expr {abs($tail_off - 0.313) < 0.01}] [expr {abs($tail_on - 0.313) < 0.01}]
 } -result {1 1}
 
 test standins-3 {op's deck and the leak bench include the same stand-in file} -body {
