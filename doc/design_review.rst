@@ -177,3 +177,37 @@ The leak bench, the null search and the design point answer four findings of the
      - The null rises over temperature far faster than (9) with a fixed α predicts.
      - ``yneg -null grid`` runs the search at the 25 points into ``build/yneg/null_table.csv``, and ``benches/null_law.tcl`` sets the cell's G_dm at each null beside (9) with a fixed α and with the pair's own steering fraction. The pair's α grows from 0.16 to 0.30, but (9) with it swings twice as far as the simulated law, so α is not the cause. The G_dm at the null moves only 1.23 times at tt while the current moves 3.3 times, because the present cell's G_dm grows as about the 0.4th power of its current and falls with temperature. ``yneg`` keeps a fixed α, and the cell, not the equation, is what the next change of the core must address.
      - The null table and the temperature law in the design document (23 nulls, none at ff, 125 C under 0.90 of the M3 current), and the leakage rows at every vertex, pending where unmet with the figure.
+
+Findings answered by the iip3 and gain benches and the core decision
+--------------------------------------------------------------------
+
+The iip3 and gain benches, the IM3 study and the core change answer five findings of the revised plan's review. The figures are those of the design document's sections "The gain bench", "The iip3 bench", "The IM3 study" and "The core decision".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - #
+     - Case
+     - What the project does
+     - Test or run
+   * - F19
+     - With the real cell IM3 has no null, and the IIP3 row keeps about half a dB at the flicker null.
+     - An ideal linear Y_neg, a bench-only element, was swept around (18) at tt. In the cell's DC state it gives a null within about 10% of (18) in G and 25% in C, 18 to 21 dB deep and narrow. With the cell off and the element alone there is none. A linear element of the same gain as the real cell beats the cell by 2.0 to 5.8 dB of IIP3 at tt, so the IM3 of the cell-on mixer is the cell's own. The core was then changed (16 switch units, 6 load segments, M3 on a fixed current) for IIP3 and leakage margin together.
+     - ``benches/im3_study.tcl`` (tables in the design document); the ``iip3`` row at the 20 vertices of every corner on the schematic top; ``iip3-1`` to ``iip3-18``.
+   * - F20
+     - The null rose 3.5 times from tt nominal to ff, 125 C, 2.0 V.
+     - The null follows about the square of the M3 current, which the constant-gm bias raised 1.8 times there. M3 now takes a fixed current that follows only the load resistor's corner, and the cell's PTAT reference follows the null.
+     - The null table of the new core in the design document; the leakage rows at every vertex.
+   * - F23
+     - The null law is steeper than any blend of PTAT and constant-gm current.
+     - Six changes of the M3 side, the cell, the switches and the LO left the law at 3.1 to 4.1 times, with a blend weight of 2.8 to over 4.2 on the constant-gm current. Raising M3's drain margin lowered g_ds3 by 27% and moved the null by 3%, so the margin was not the cause. A fixed M3 current flattened the law, and the cell's reference stays PTAT.
+     - The attempts table and the null table of the design document; the ``leakage_reduction`` row at every vertex.
+   * - F24
+     - IIP3 is expected worst at ss, -40 C, 1.6 V, because the constant-gm bias lowers M3's overdrive in the cold.
+     - IIP3 was measured at every vertex before the change. The first core was worst at ff, 125 C, 1.6 V (-2.73 dBm), where the load drop put the switches in triode, and 0.26 dBm at ss, -40 C, 1.6 V. Source degeneration was tried and gave about 4 dB of IIP3 for 4.5 dB of gain, and it was not taken, since the load and bias change gives IIP3 margin at both vertices with the gain to spare.
+     - The ``iip3`` row at the 20 vertices; the first core's table in the design document.
+   * - F25
+     - With a 10 ps step the iip3 rows would not fit the CI time.
+     - The 20 ps step is qualified on the iip3 bench: within 0.01 dB of 5 ps at tt and 0.11 dB low at ss, -40 C, 1.6 V, with the error toward failure. The settle is 300 ns, since 200 ns read 0.1 dB low there.
+     - ``benches/iip3_sensitivity.tcl`` (table in the design document); the measured CI stage times.

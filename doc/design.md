@@ -520,6 +520,147 @@ The cell carries 0.38 to 0.41 mA a side at -40 C and 0.69 to 0.73 mA at 125 C, a
 
 At the design point the nominal reduction at tt, 27 C, 1.8 V is 9.07 dB, under the stretch figure of 10 dB, so no project row holds that point to 10 dB yet. The half-width M4 copy (`tests/faults/m4_half_width.patch`, applied to a copy with its netlists written again) gives 6.26 dB there on the schematic. It passes every row that the design meets, so it stays a listed miss with that figure.
 
+## The gain bench
+
+`benches/gain.sp` drives the RF pins with one tone at 0.92 GHz and -40 dBm, referred to 50 ohm, so a differential peak of 3.16 mV, half on each pin with opposite signs through 10 pF from ideal sources. The LO is the leak bench's differential sine, and the IF outputs see 100 fF each, so the gain is into high impedance. The window is 50 ns, one period of the 20 MHz IF, 46 RF periods and 45 LO periods, after a settle of 100 ns, at a fixed step of 20 ps with Gear and KLU. The post step `benches/gain_post.tcl` takes the 20 MHz bin of the differential IF output and the 0.92 GHz bin of the differential source over the same window and prints `conversion_gain_db` and `p_in_dbm`. The deck prints the M4 current before the window and the mean tail voltage, as the leak bench does. The bins come from `lib/dft.tcl`, which the leak, gain and iip3 post steps share, and every frequency asked for must lie on the grid of its window.
+
+`benches/gain_sensitivity.tcl` ran the deck at tt, 27 C, 1.8 V and at ss, -40 C, 1.6 V with the cell on and off (at c186624's parent, 200 ns settle in the deck). The gain moved by 0.001 dB from 100 to 200 ns of settle at tt, 0.007 dB at ss with the cell on, and not at all with the cell off, and 10 ps moved it by 0.007 dB. So the settle is 100 ns and the step 20 ps, 14 s a run on one core against 21 s with 200 ns.
+
+`tests/gain.test` runs the deck at tt with the cell off and an operating point first, which prints g_m of one M3 side and R_L of one side from a copy of a load segment across the same drop. The bin equals `fourier`'s first harmonic of the same window within 1% (10.25 mV both), and the simulated gain sits under the hand figure (2/π)·g_m3·R_L: 16.44 mS and 401 ohm give 12.45 dB against 10.23 dB simulated. The 2.2 dB that the hand figure leaves out are the tail capacitance, which takes part of the RF current at 0.92 GHz, and the finite LO swing, under which both switches of a pair conduct near the crossing. The test requires the simulation within 0.5 dB over and 3 dB under the hand figure, so a factor of 2 or a swapped IF and input fails.
+
+## The iip3 bench
+
+`benches/iip3.sp` drives two tones at 0.92 and 0.925 GHz, -30 dBm each (10 mV differential peak), in the same way, with the cell on. The IF tones are at 20 and 25 MHz and the third-order products at 15 MHz (2f1 - f2) and 30 MHz (2f2 - f1), all on the 2.5 MHz grid of the 400 ns window, which follows a settle of 300 ns. The post step `benches/iip3_post.tcl` takes the four IF bins and the two input bins, and each side's IIP3 is its tone's input power plus half the distance in dB from its IF fundamental to the product beside it (the low product with the 20 MHz tone, the high one with the 25 MHz tone). It prints both sides, their IM3 in dBc, the gain and `iip3_dbm`, the worse side, which the `iip3` row judges.
+
+| Figure | Meaning |
+| --- | --- |
+| `p_in_dbm` | power of the 0.92 GHz tone from the source's own bin, 50 ohm |
+| `gain_db` | 20 MHz output over the 0.92 GHz input, both differential |
+| `im3_low_dbc`, `im3_high_dbc` | 15 MHz product over the 20 MHz tone, 30 MHz product over the 25 MHz tone |
+| `iip3_low_dbm`, `iip3_high_dbm` | IIP3 of each side |
+| `iip3_dbm` | the lower of the two |
+| `i_m4_ma`, `v_tail_v` | M4 current of a side before the window, mean tail voltage over it |
+
+### Settle, step and level
+
+`tclsh benches/iip3_sensitivity.tcl CORNER TEMP VDD {5p 10p 20p 40p} {50n 100n 200n 300n} {-40 -30 -20}` ran the deck with the cell on at tt, 27 C, 1.8 V and at ss, -40 C, 1.6 V, with a settle of 200 ns where the sweep held it (at a8fd697, one core a run, other runs beside it). IIP3 of the low and high side in dBm:
+
+| Maximum step | tt, 27 C, 1.8 V | ss, -40 C, 1.6 V | Time of a run (s) |
+| --- | --- | --- | --- |
+| 5 ps | 4.00, 3.87 | 0.38, 0.53 | 149 to 160 |
+| 10 ps | 4.00, 3.87 | 0.36, 0.50 | 92 to 102 |
+| 20 ps | 3.99, 3.86 | 0.27, 0.42 | 47 to 51 |
+| 40 ps | 3.89, 3.78 | 0.15, 0.29 | 24 to 26 |
+
+20 ps is within 0.01 dB of 5 ps at tt and reads 0.11 dB low at the cold slow vertex, where the row's margin is smallest. The error is toward failure, so the step of the CI budget is qualified on this bench (F25) and kept. The settle mattered more at ss, -40 C, 1.6 V: 50, 100, 200 and 300 ns gave 0.78, 0.30, 0.27 and 0.36 dBm on the worse side, and 400 ns windows of the 300 ns runs that start at 250, 275 and 300 ns agreed within 0.03 dB of IM3. At tt every settle agreed within 0.09 dB. The M4 gates recover through Rg and Cc after the LO starts, and in the cold slow corner that takes longer, so the bench settles 300 ns, 53 s a run against 47 s.
+
+The products rose 30.2 and 30.0 dB from -30 to -20 dBm a tone at tt, and 28.7 and 31.3 dB from -40 to -30 dBm at ss, so -30 dBm lies in the cubic region. At -20 dBm the ss vertex compresses (35.4 dB per 10 dB), and at -40 dBm the two sides disagree by 2.4 dB at tt and 3.0 dB at ss, because the products approach the floor. The bench stays at -30 dBm.
+
+### The floor
+
+A one-tone run (the second tone at zero, `tone2 = 0`) leaves in the 15 and 30 MHz bins what the simulator and the DFT put there. At tt those bins sat 37.2 and 41.6 dB under the two-tone products, and at ss, -40 C, 1.6 V 35.3 and 37.5 dB, so the floor moves the IM3 figure by at most about 0.15 dB. `tests/iip3.test` runs both decks at tt and requires 30 dB, and it checks that the input power read back from the source is -30 dBm within 0.05 dB.
+
+### Power sweep
+
+`tclsh norma.tcl bench iip3` runs the sign-off's vertices through `signoff sim` and then the deck on the schematic top at seven tone powers from -50 to -20 dBm, and plots output power of the fundamental and of the larger product against input power with lines of slope 1 and 3 through the -30 dBm point, as Fig. 15 of the design paper does. The plot of the present core at tt, 27 C, 1.8 V (settle 200 ns, at e677192) is `doc/iip3_sweep_tt.png`. The product rose 9.1, 12.3, 14.1, 14.7, 14.9 and 15.0 dB per 5 dB step from -50 to -20 dBm, so below -40 dBm it meets the floor, and the extrapolated IIP3 was 3.3 to 3.9 dBm from -40 to -20 dBm.
+
+## The IM3 study
+
+`benches/im3_study.tcl` runs the iip3 deck at -30 dBm a tone with the cell replaced or joined by a study element, `benches/im3_study_yneg_ideal.sp`, which no block includes. The element is a linear Y_neg between the tails: a controlled current source for G and a negative capacitor made from a copy of the tail difference across a positive capacitor, whose current is fed back reversed. Its values are Y_dm as the admittance bench reads it, a tail's current over the difference of the tails, so each tail sees twice that under a balanced drive, as (6) has it. A plain negative capacitor of more than 0.65 of the target stopped every transient within a few picoseconds, so the element's capacitor rolls off at 10 GHz, which takes 0.8% off C and adds -0.047 mS to G at 0.9 GHz. An AC probe of the element at the target of (18) at tt (G_dm = -1.8876 mS, C_dm = -93.83 fF) read -1.935 mS and -93.1 fF. Its gain step checks the convention: from G = 0 to the target, the gain rose 4.38 dB, and (13) with `op`'s figures gives 4.32 dB when each tail sees 2·Y_dm and 1.90 dB when it sees Y_dm. All runs below were made at e677192 (settle 200 ns), with `NORMA_JOBS=2`.
+
+With the cell off and the element alone at tt, 27 C, 1.8 V there is no IM3 null. IIP3 (worse side) against G as a fraction of the target of (18), at C = -93.1 fF:
+
+| G / target | 0 | 0.5 | 0.9 | 1.0 | 1.1 | 1.25 | 1.5 | 1.65 | 1.75 | 2.0 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| gain (dB) | 10.38 | 12.20 | 13.99 | 14.50 | 15.05 | 15.94 | 17.68 | 18.92 | 19.86 | 22.86 |
+| IIP3 (dBm) | 5.54 | 4.89 | 4.39 | 4.30 | 4.25 | 4.34 | 5.67 | 7.46 | 3.86 | -5.74 |
+
+(18) is derived at the operating point where the switches carry the M3 current less the cell's. With the element in that state (the cell's bias current, 0.525 mA a side, drawn from each tail by DC sources, and the cell itself off), the null appears where (18) puts it:
+
+| G / target | 0 | 0.75 | 0.9 | 1.0 | 1.05 | 1.075 | 1.1 | 1.125 | 1.2 | 1.25 | 1.5 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| gain (dB) | 10.89 | 13.94 | 14.71 | 15.27 | 15.56 | 15.71 | 15.86 | 16.01 | 16.49 | 16.83 | 18.75 |
+| IM3, worse side (dBc) | -73.1 | -74.7 | -77.4 | -81.8 | -86.6 | -90.8 | -91.3 | -87.0 | -77.4 | -73.3 | -59.4 |
+| IIP3 (dBm) | 6.51 | 7.36 | 8.70 | 10.89 | 13.29 | 15.37 | 15.64 | 13.48 | 8.67 | 6.61 | -0.33 |
+
+At G = 1.1 times the target, C of 0.75 of it gave 16.0 dBm (C of 0, 0.5, 1.0 and 1.25 gave 7.6, 11.4, 15.6 and 11.7 dBm). So (15) to (18) predict an IM3 null in this core within about 10% in G and 25% in C, 18 to 21 dB deep, but it is narrow: 5% of G costs 2 to 4 dB of IIP3, and at twice the target the tails latched.
+
+The real cell, swept by its reference (measured M4 current a side):
+
+| tt, 27 C, 1.8 V | off | 0.097 | 0.193 | 0.288 | 0.383 | 0.478 | 0.525 | 0.572 | 0.758 | 0.942 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| gain (dB) | 10.22 | 11.14 | 11.93 | 12.55 | 13.05 | 13.48 | 13.68 | 13.87 | 14.54 | 15.18 |
+| IIP3 (dBm) | 5.69 | 3.62 | 3.02 | 3.06 | 3.30 | 3.65 | 3.87 | 4.12 | 6.28 | 7.46 |
+
+| ss, -40 C, 1.6 V | off | 0.090 | 0.181 | 0.272 | 0.362 | 0.450 | 0.537 |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| gain (dB) | 10.49 | 11.57 | 12.59 | 13.41 | 14.14 | 14.84 | 15.57 |
+| IIP3 (dBm) | 6.99 | 2.84 | 1.66 | 1.24 | 0.60 | -1.05 | -4.05 |
+
+To split the cell's own nonlinearity from the larger tail swing, each cell run was repeated with the element in the cell's DC state, its C_dm the cell's own from an AC probe at that current and its G_dm moved until the gain matched within 0.1 dB (0.006 dB at worst). The cell's own IM3 is the difference of the two runs' IM3 phasors.
+
+| Condition | Cell current (mA) | IIP3, cell (dBm) | IIP3, linear element of equal gain (dBm) | Cell's own IM3 / linear path (dBc) |
+| --- | --- | --- | --- | --- |
+| tt, 27 C, 1.8 V | 0.097 | 3.62 | 5.65 | -75.8 / -71.3 |
+| | 0.288 | 3.06 | 5.83 | -72.6 / -71.7 |
+| | 0.478 | 3.65 | 6.69 | -73.0 / -73.5 |
+| | 0.758 | 6.28 | 12.08 | -71.6 / -84.2 |
+| ss, -40 C, 1.6 V | 0.090 | 2.84 | 6.93 | -69.8 / -74.3 |
+| | 0.272 | 1.24 | 8.95 | -63.6 / -79.5 |
+| | 0.450 | -1.05 | 1.14 | -55.4 / -62.4 |
+
+At tt the larger tail swing does not cost IIP3: a linear element of the same gain beats the cell-off core by 1.0 dB at 0.48 mA and by 6.4 dB at 0.76 mA. The whole loss from off to on comes from the cell's own nonlinearity, which near the design point is as large as the linear path's IM3 and nearly in phase with it. At the cold slow vertex the cell's own IM3 dominates, 16 dB over the linear path at 0.27 mA. Only near the cell's null there (0.45 mA) does the tail swing cost as well, 5.9 dB for the linear element alone. So in this core the IM3 of the cell-on mixer is the cell's own, and a cell that is more linear per unit of G_dm, not a different target, is what would reach the null that (18) predicts.
+
+## The core decision
+
+The first core (12 switch units and 4 load segments a side, M3 on the stand-ins' constant-gm current) gave these figures with the cell at its design point, from `signoff sim signoff/norma_mixer.toml iip3|gain --schematic --corner CORNER`, with and without `--at temp=27 --at vdd=1.8`, at 0798d63 to c186624 (iip3 settle 200 ns at tt, 300 ns elsewhere):
+
+| IIP3 (dBm), gain (dB) | -40 C, 1.6 V | -40 C, 2.0 V | 27 C, 1.8 V | 125 C, 1.6 V | 125 C, 2.0 V |
+| --- | --- | --- | --- | --- | --- |
+| tt | 3.36, 13.47 | 4.08, 13.68 | 3.86, 13.69 | 0.76, 12.82 | 2.58, 13.22 |
+| ss | 0.26, 14.34 | 0.80, 14.57 | 3.32, 14.58 | 1.76, 14.09 | 2.89, 14.36 |
+| ff | 4.60, 12.52 | 5.18, 12.77 | 3.98, 12.63 | -2.73, 10.39 | 1.81, 11.46 |
+| sf | 3.58, 13.54 | 4.38, 13.76 | 3.82, 13.75 | 0.40, 12.87 | 2.47, 13.28 |
+| fs | 3.22, 13.36 | 3.87, 13.57 | 4.02, 13.60 | 1.03, 12.72 | 2.66, 13.12 |
+
+The worst IIP3 vertex is not ss, -40 C, 1.6 V, as the review expected (F24), but ff, 125 C, 1.6 V, the same vertex where the leakage row was worst (-1.3 dB). There the constant-gm bias puts about 3 mA through each side's load, so at 1.6 V the IF node sits near 0.67 V with the cell on and 0.51 V with it off, and the switches enter triode. The same squeeze spoils the cell-off reference of the leak bench.
+
+Every attempt below was run on the schematic top with the decks as the sign-off builds them (`leak::deck`), at the design point of the leak bench unless it says otherwise. Nulls come from `yneg -goal flicker -null-cell present`.
+
+| Attempt | What changed | Null ff, 125 C, 2.0 V over tt | IIP3 ss, -40 C, 1.6 V (dBm) | IIP3 ff, 125 C, 1.6 V (dBm) | Leakage ff, 125 C, 1.6 V (dB) | Gain ff, 125 C, 1.6 V (dB) |
+| --- | --- | --- | --- | --- | --- | --- |
+| first core | | over 3.07 | 0.27 | -2.73 | -1.3 | 10.39 |
+| 1. M3 drain margin | tail target 0.4 V | over 3.18 | 0.32 | | -3.62 | |
+| 2. M3 source degeneration | 6 or 9 high_po segments a side (33 to 50 ohm), tail 0.35 to 0.4 V | 3.25 to 3.28 | 4.57 to 5.91 | -0.32 to 0.19 | -2.69 to -1.64 | 3.43 to 5.37 |
+| 3. M3 overdrive | 24 M3 units, tail 0.35 V | over 3.32 | 2.59 | -1.87 | | 8.13 |
+| 4. cell density and Cs | 24 M4, 22 M5, 16 Cs; or 12 M4, 16 Cs | 3.28 | -2.76 to 0.02 | | -1.66 | 11.04 at 2.0 V |
+| 5. switch width | 8, 16, 20 or 24 units | over 3.08 (16) | -2.06 to 0.75 | | -0.80 (16) | 12.22 at 2.0 V (16) |
+| 6. LO swing | 0.4 or 0.5 V peak a pin | 4.07 (0.5 V) | -0.91 to -0.29 | | | |
+| 7. loads | 16 switch units with 5, 6, 7 or 8 load segments | | 1.09 to 1.55 | 3.10 to 5.58 | 2.51 to 3.33 | 6.42 to 10.08 |
+| 8. M3 bias law | 16 switch units, 6 load segments, M3 on a PTAT or a fixed current | | 4.57 to 5.02 | 6.23 to 8.02 | 5.07 to 8.68 | 8.32 to 8.80 |
+
+Attempts 1 to 3 (M3 side) and 4 to 6 (cell, switch and LO side) were run in copies of a8fd697 with the iip3 settle at 200 ns, and 7 and 8 in copies of c186624. None of the first six flattens the null law. The null follows about the 2.2th power of the constant-gm current at both ends (2.17 from tt to ff, 125 C, 2.0 V and 2.14 to ss, -40 C, 1.6 V for the degenerated core), so its share of the M3 current grows with the M3 current itself. Raising the tail lowered g_ds3 at ff hot by 27% and moved the null by 3%, so M3's drain margin is not the cause that the review suspected (F23). A blend x·constant-gm + (1 - x)·PTAT would need x of 2.8 at the cold end and over 4.2 at the hot end, so no blend of the two follows it. Degeneration gave about 4 dB of IIP3 everywhere and cost 4.5 dB of gain, a less dense cell lost IIP3 at the cold slow vertex, and a larger LO swing made the law steeper.
+
+The two changes that worked attack the cause. Fewer ohms of load keep the switches out of triode at the hot low-supply vertex, and a fixed M3 current stops the null from following the M3 current's rise. With 16 switch units and 6 load segments, M3 on a PTAT current and on a fixed one gave (IIP3 dBm, gain dB, leakage reduction dB):
+
+| Condition | 6 segments, constant-gm | PTAT M3 current | fixed M3 current | fixed, following the resistor corner |
+| --- | --- | --- | --- | --- |
+| tt, 27 C, 1.8 V | 7.01, 10.14, 9.54 | 7.01, 10.14, 9.54 | 7.01, 10.14, 9.54 | 7.01, 10.14, 9.54 |
+| tt, 125 C, 1.6 V | 5.36, 9.82, 5.79 | 5.19, 9.81, 5.47 | 7.07, 9.67, 10.21 | |
+| ss, -40 C, 1.6 V | 1.29, 10.46, 18.96 | 4.57, 10.96, 19.45 | 4.90, 11.60, 9.15 | 5.02, 11.28, 12.69 |
+| ff, 125 C, 1.6 V | 4.47, 8.72, 3.08 | 6.23, 8.80, 5.07 | 8.02, 8.32, 8.68 | 6.99, 8.63, 6.35 |
+| ff, 125 C, 2.0 V | 5.58, 9.10, 3.47 | 7.01, 9.05, 5.47 | 8.99, 8.53, 9.40 | 7.78, 8.86, 6.83 |
+| ff, -40 C, 2.0 V | | 7.89, 8.50, 13.26 | 7.66, 9.35, 7.61 | 7.07, 9.82, 5.71 |
+
+With a fixed M3 current the projected output of the leak bench stays between 0.31 and 0.42 over these vertices under the PTAT reference of the cell, so the cell's PTAT current follows the null. The bias block cannot make a current fixed over process, so the stand-in's M3 current is a voltage over a `res_high_po` resistor with its temperature coefficient cancelled, which follows that resistor's sheet resistance over the corners (325 ohm nominal, 370 at ss, 277 at ff, so 0.88 and 1.17 times the nominal current). That is the last column, and it is what the core now uses:
+
+- 16 switch units a side (from 12),
+- 6 load segments a side (from 4), R_L 2/3 of before,
+- M3 on a fixed current, `i3` of 67.1 uA a replica unit at its own Vds, set so that M3 carries 1.71 mA a side at tt, 27 C, 1.8 V, and scaled by the corner's `res_high_po` sheet resistance,
+- the cell (12, 32, 8 units) and its PTAT reference of 17.2 uA a unit unchanged.
+
+For the bias block this means a zero-temperature-coefficient current for M3, a PTAT current over a CTAT one (V_BE over R) taken from the PTAT core that the block already has, and a PTAT current for the cell. The beta multiplier of the plan is no longer needed for M3.
+
 ## Benches still to build
 
 Two benches of the plan get rules here from the second review of the plan, before they are written.
