@@ -20,13 +20,7 @@ namespace eval sensitivity {
 
 # A fresh run folder under build/BENCH_sensitivity with its deck, as {name dir deck}
 proc sensitivity::prepare {bench name text} {
-    set dir [file join $norma::root build ${bench}_sensitivity $name]
-    file delete -force $dir
-    file mkdir $dir
-    set fd [open [file join $dir run.sp] w]
-    puts -nonewline $fd $text
-    close $fd
-    list $name $dir run.sp
+    leak::prepare $name $text ${bench}_sensitivity
 }
 
 # Start and end of each run. op::run_decks keeps no times, so we watch its

@@ -78,9 +78,10 @@ proc leak::deck {corner temp vdd reference {netlist_dir ""} {deck ""} {params {}
     return $text
 }
 
-# A fresh run folder under build/leak with its deck, as {name dir deck}
-proc leak::prepare {name text} {
-    set dir [file join $norma::root build leak $name]
+# A fresh run folder under build/FOLDER (build/leak unless given) with its
+# deck, as {name dir deck}
+proc leak::prepare {name text {folder leak}} {
+    set dir [file join $norma::root build $folder $name]
     file delete -force $dir
     file mkdir $dir
     set fd [open [file join $dir run.sp] w]

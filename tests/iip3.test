@@ -91,6 +91,12 @@ test iip3-5 {a bin on the 2.5 MHz grid passes and one just off it fails} -body {
     list [catch {dft::on_grid 22.5e6 400e-9}] [catch {dft::on_grid 20.01e6 400e-9} message] $message
 } -result {0 1 {2.001e+07 Hz is 8.004 cycles of the 4e-07 s window, not a whole number, so its bin is off the grid}}
 
+# The grid's tolerance is 1e-6 of the cycles in the window, 8e-6 at 20 MHz
+test iip3-5b {a frequency 0.5e-6 off the grid passes and one 2e-6 off fails} -body {
+    list [catch {dft::on_grid [expr {20e6 * (1 + 0.5e-6)}] 400e-9}] \
+        [catch {dft::on_grid [expr {20e6 * (1 + 2e-6)}] 400e-9}]
+} -result {0 1}
+
 # A tone off the grid leaks out of its bin, which is why the deck's
 # frequencies sit on it: 21.25 MHz, half a bin off, reads 3.7 dB low at 20 MHz
 test iip3-6 {a tone half a bin off the grid reads low in the nearest bin} -body {
@@ -154,10 +160,11 @@ source [file join $::root lib bench.tcl]
 # 30 dB: rows give the fundamental and the larger product in dBm (50 ohm)
 test iip3-14 {sweep rows take the fundamental and the larger product of each level} -body {
     set lower [iip3_folder lower 6.32456e-3 6.32456e-3 0.632456e-6 0.316228e-6 3.16228e-3 3.16228e-3]
-    lmap row [sweep::rows {-30 -40} [list $iip3_low_worse $lower]] {
+    set higher [iip3_folder higher 20e-3 20e-3 10e-6 20e-6 10e-3 10e-3]
+    lmap row [sweep::rows {-30 -40 -30} [list $iip3_low_worse $lower $higher]] {
         lmap value $row {string map {-0.00 0.00} [format %.2f $value]}
     }
-} -result {{-30.00 -30.00 -23.98 -83.98 0.00} {-40.00 -40.00 -33.98 -113.98 0.00}}
+} -result {{-30.00 -30.00 -23.98 -83.98 0.00} {-40.00 -40.00 -33.98 -113.98 0.00} {-30.00 -30.00 -23.98 -83.98 0.00}}
 
 test iip3-15 {the plot writes its table and a PNG} -body {
     set dir [scratch_dir iip3_plot]

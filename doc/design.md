@@ -162,13 +162,13 @@ The core is the switch quad M1a/M2a on `ta` and M1b/M2b on `tb`, with cross-conn
 
 | Device | Leaf | Unit | Units |
 | --- | --- | --- | --- |
-| M1a, M2a, M1b, M2b | `leaf_nfet` | nfet_01v8, W = 2 um, L = 0.15 um | 12 each |
+| M1a, M2a, M1b, M2b | `leaf_nfet` | nfet_01v8, W = 2 um, L = 0.15 um | 16 each |
 | M3a, M3b | `leaf_nfet` | nfet_01v8, W = 2 um, L = 0.15 um | 36 each, two rows |
-| RLa, RLb | `leaf_rload` | res_high_po_1p41, l = 5.75 um | 4 in parallel each |
+| RLa, RLb | `leaf_rload` | res_high_po_1p41, l = 5.75 um | 6 in parallel each |
 
 ### Hand calculation
 
-The architecture gives the M3 pair 3.4 mA at tt, 27 C, 1.8 V with the Yneg share included, so each M3 carries 1.7 mA. The Yneg cell takes 0.4 mA a side at its first sizes, which leaves 1.3 mA for the two switches of a side, 0.65 mA each at the LO crossing. The tails sit near 0.3 V so that M5 keeps its headroom at the cold slow corner.
+The hand calculation gave the first core, 12 switch units and 4 load segments a side on a constant-gm M3 current. The core decision (below) moved it to 16 switch units, 6 load segments and a fixed M3 current, and the figures of this section are those of the first core. The architecture gives the M3 pair 3.4 mA at tt, 27 C, 1.8 V with the Yneg share included, so each M3 carries 1.7 mA. The Yneg cell takes 0.4 mA a side at its first sizes, which leaves 1.3 mA for the two switches of a side, 0.65 mA each at the LO crossing. The tails sit near 0.3 V so that M5 keeps its headroom at the cold slow corner.
 
 The deck `benches/leaf_nfet_density.sp`, one `leaf_nfet` unit (L = 0.15 um, W = 2 um) at Vds = 0.3 V with the tt models at 27 C, gives these current densities. `tests/op_crosscheck.test` runs it and compares the table.
 
@@ -185,7 +185,7 @@ Each switch carries 0.65 mA at the crossing. At 12 units (24 um) that is 27 uA/u
 
 Each IF node takes one switch from each side, 1.3 mA at the crossing. A load of 400 ohm drops 0.52 V and puts the IF outputs near 1.28 V, which leaves the switches about 1 V of Vds. The load is four `res_high_po_1p41` segments of l = 5.75 um in parallel. From the kit's model a segment is about 279 ohm of heads plus 230 ohm per um of body at tt, 1.6 kOhm, so four make 400 ohm. The first estimate of the conversion gain is (2/π)·g_m3·R_L = 0.637 · 16.7 mS · 400 ohm = 4.25, or 12.6 dB, before the switch and tail losses.
 
-The M3 gate bias comes from the constant-gm current of the bias block, whose resistor is the same `res_high_po` as the load. g_m3 then follows 1/R, so g_m3·R_L and the gain stay nearly constant over corners and temperature.
+The plan took the M3 gate bias from the constant-gm current of the bias block, whose resistor is the same `res_high_po` as the load, so that g_m3·R_L and the gain stay nearly constant over corners and temperature. That current rose 1.8 times from tt nominal to ff, 125 C, and the leakage null rose with about its square, so M3 now takes a fixed current that follows only the resistor's process corner (see "The core decision"). The gain then moves by at most 1.2 dB over temperature and supply at each corner.
 
 ### Bias stand-ins
 
@@ -193,17 +193,16 @@ Until `norma_bias` exists, `op` and every bench of the top take the bias from th
 
 | Stand-in | Gives | How |
 | --- | --- | --- |
-| beta multiplier | constant-gm current | four `leaf_nfet_long` units against one, one `leaf_rload` segment, an ideal mirror |
-| M3 gate | `rfp`, `rfn` bias (`vb3`) | four diode-connected `leaf_nfet` units, each carrying 0.87 times the beta current |
+| M3 gate | `rfp`, `rfn` bias (`vb3`) | four diode-connected `leaf_nfet` units, each carrying 67.1 uA times 325 ohm over the corner's `res_high_po` sheet resistance |
 | LO common mode | `lop`, `lon`, `lo1a` bias (`vlo`) | four diode-connected `leaf_nfet` units with their sources at 0.3 V, each carrying the current of one switch unit at the crossing |
 | Yneg reference | `vbp` | 17.2 uA · T/300.15 K a unit into four `leaf_pfet_long` diodes |
 | V_G4 | `vg4` | 0.1 V |
 
-The architecture biases the M3 replica with its drain at the tail target. A behavioural servo of high gain that held a replica drain there left ngspice with operating points that were not converged (in one run the replica's internal drain current was 80 uA against 47 uA at its terminal), so the stand-in uses a diode-connected replica instead and carries the difference that channel-length modulation makes in its ratio, 0.87, set to give 1.7 mA a side at tt, 27 C, 1.8 V. The LO common-mode replica takes the current of a second M3 replica whose drain is held at 0.3 V, less the Yneg share, over the switch units. The Yneg share is read from M5 units behind a copy of the cell's enable switch, so with `yneg_en` low it is zero, as in the cell, and the switches' gate voltage follows the current they carry in both states of the enable. The first stand-in subtracted the Yneg share in both states. With the present reference at ff, 125 C, 2.0 V, that put the cell-off tail at 0.273 V and the cell-on tail at 0.320 V, 47 mV apart, and with the copy they are 17 mV apart. The review of the plan found that at the flicker-goal cell's null the first stand-in ran M3 in triode in the cell-off reference. `tests/standins.test` holds the two tails within 20 mV of each other there. The tails therefore stay near 0.3 V by construction of the stand-ins, and the headroom figures below say more about M3, M4 and M5 than about the tail itself. In `op` the M3 gates and the LO pins see the stand-ins through ideal voltage copies, so they are at AC ground. In the top they are biased through one `leaf_rbias` segment from each bias pin, and the benches AC-couple their sources.
+The architecture biases the M3 replica with its drain at the tail target. A behavioural servo of high gain that held a replica drain there left ngspice with operating points that were not converged (in one run the replica's internal drain current was 80 uA against 47 uA at its terminal), so the stand-in uses a diode-connected replica instead, whose current carries the difference that channel-length modulation makes: 67.1 uA a unit at its own Vds gives 1.71 mA a side in M3 at tt, 27 C, 1.8 V. Until the core decision that current was 0.87 times the current of a beta multiplier, the constant-gm current of the plan. The LO common-mode replica takes the current of a second M3 replica whose drain is held at 0.3 V, less the Yneg share, over the switch units. The Yneg share is read from M5 units behind a copy of the cell's enable switch, so with `yneg_en` low it is zero, as in the cell, and the switches' gate voltage follows the current they carry in both states of the enable. The first stand-in subtracted the Yneg share in both states. With the present reference at ff, 125 C, 2.0 V, that put the cell-off tail at 0.273 V and the cell-on tail at 0.320 V, 47 mV apart, and with the copy they are 17 mV apart. The review of the plan found that at the flicker-goal cell's null the first stand-in ran M3 in triode in the cell-off reference. `tests/standins.test` holds the two tails within 20 mV of each other there. The tails therefore stay near 0.3 V by construction of the stand-ins, and the headroom figures below say more about M3, M4 and M5 than about the tail itself. In `op` the M3 gates and the LO pins see the stand-ins through ideal voltage copies, so they are at AC ground. In the top they are biased through one `leaf_rbias` segment from each bias pin, and the benches AC-couple their sources.
 
 Each replica is four units because the mismatch of one-unit replicas dominated the spread of the leakage reduction over mismatch samples (see "Design point"). A real bias block must give the same matching, so its replicas and its reference want at least the area of four units each.
 
-The tables of `op`, `yneg` and the admittance below were made with the first reference of 12.5 uA a unit, which gave the present cell 0.384 mA a side at tt, 27 C, 1.8 V. The design point of the leakage null moved the reference to 17.2 uA (see "Design point"), where the cell carries 0.524 mA a side. The admittance and enable benches take the same reference.
+The tables of `op`, `yneg` and the admittance below were made on the first core (12 switch units and 4 load segments a side, M3 on the constant-gm current) with the first reference of 12.5 uA a unit, which gave the present cell 0.384 mA a side at tt, 27 C, 1.8 V. The core decision changed the core after them, and its own figures are given in that section. The design point of the leakage null moved the reference to 17.2 uA (see "Design point"), where the cell carries 0.524 mA a side. The admittance and enable benches take the same reference.
 
 ### Operating point
 
@@ -520,6 +519,8 @@ The cell carries 0.38 to 0.41 mA a side at -40 C and 0.69 to 0.73 mA at 125 C, a
 
 At the design point the nominal reduction at tt, 27 C, 1.8 V is 9.07 dB, under the stretch figure of 10 dB, so no project row holds that point to 10 dB yet. The half-width M4 copy (`tests/faults/m4_half_width.patch`, applied to a copy with its netlists written again) gives 6.26 dB there on the schematic. It passes every row that the design meets, so it stays a listed miss with that figure.
 
+On the new core (see "The core decision") the same reference of 17.2 uA a unit gives the cell 0.524 mA a side at tt, 27 C, 1.8 V, 0.58 of its null of 0.906 mA there, and a nominal reduction of 9.55 dB. The sign-off's 40-sample statistic at a89ca8d is 6.11 dB. The fraction table above was not run again on the new core.
+
 ## The gain bench
 
 `benches/gain.sp` drives the RF pins with one tone at 0.92 GHz and -40 dBm, referred to 50 ohm, so a differential peak of 3.16 mV, half on each pin with opposite signs through 10 pF from ideal sources. The LO is the leak bench's differential sine, and the IF outputs see 100 fF each, so the gain is into high impedance. The window is 50 ns, one period of the 20 MHz IF, 46 RF periods and 45 LO periods, after a settle of 100 ns, at a fixed step of 20 ps with Gear and KLU. The post step `benches/gain_post.tcl` takes the 20 MHz bin of the differential IF output and the 0.92 GHz bin of the differential source over the same window and prints `conversion_gain_db` and `p_in_dbm`. The deck prints the M4 current before the window and the mean tail voltage, as the leak bench does. The bins come from `lib/dft.tcl`, which the leak, gain and iip3 post steps share, and every frequency asked for must lie on the grid of its window.
@@ -658,6 +659,20 @@ With a fixed M3 current the projected output of the leak bench stays between 0.3
 - 6 load segments a side (from 4), R_L 2/3 of before,
 - M3 on a fixed current, `i3` of 67.1 uA a replica unit at its own Vds, set so that M3 carries 1.71 mA a side at tt, 27 C, 1.8 V, and scaled by the corner's `res_high_po` sheet resistance,
 - the cell (12, 32, 8 units) and its PTAT reference of 17.2 uA a unit unchanged.
+
+The sign-off on the new core (`signoff run signoff/norma_mixer.toml` at a89ca8d, 8 cores) holds every row of the schematic top with margin. The 20 vertices give (IIP3 dBm, gain dB, leakage reduction dB):
+
+| Corner | -40 C, 1.6 V | -40 C, 2.0 V | 125 C, 1.6 V | 125 C, 2.0 V |
+| --- | --- | --- | --- | --- |
+| tt | 5.87, 10.53, 8.35 | 6.45, 10.72, 9.09 | 7.07, 9.67, 10.22 | 8.11, 9.88, 11.23 |
+| ss | 5.02, 11.28, 12.70 | 5.62, 11.47, 14.29 | 6.22, 10.52, 17.45 | 7.06, 10.74, 20.83 |
+| ff | 6.57, 9.60, 5.30 | 7.07, 9.82, 5.71 | 6.97, 8.63, 6.35 | 7.75, 8.86, 6.83 |
+| sf | 5.82, 10.62, 7.81 | 6.41, 10.81, 8.50 | 7.18, 9.76, 9.74 | 8.29, 9.97, 10.68 |
+| fs | 5.93, 10.42, 8.81 | 6.49, 10.60, 9.60 | 6.80, 9.54, 10.58 | 7.74, 9.76, 11.67 |
+
+At tt, 27 C, 1.8 V the leakage reduction is 9.55 dB (the stretch row), and the runs of the attempts gave 7.01 dBm and 10.14 dB there. The least IIP3 is 5.02 dBm at ss, -40 C, 1.6 V, the least leakage reduction 5.30 dB at ff, -40 C, 1.6 V, and the least gain 8.63 dB at ff, 125 C, 1.6 V. Over the supply and temperature vertices the gain moves by at most 1.19 dB at any corner (ff). The 40 mismatch samples of `leakage_reduction_mc` give 6.11 dB for the mean minus three sigma, against 4.02 dB on the first core. The cold fast vertices are now the ones nearest the leakage row, because there the fixed M3 current is largest against the cell's PTAT current.
+
+The Cs-at-a-quarter copy (`tests/faults/cs_quarter.patch`, netlists written again) gives 4.68 dB of leakage reduction and 8.52 dBm of IIP3 at tt, 27 C, 1.8 V, against 9.55 dB and 7.01 dBm, and the half-width M4 copy 6.71 dB. Both pass every row that the design meets at tt, so both stay listed misses with these figures. With a quarter of Cs the gain fell from 10.14 to 8.84 dB, so the cell's G_dm fell, and IIP3 rose, as the IM3 study's finding that the cell's own nonlinearity sets the IM3 would have it.
 
 For the bias block this means a zero-temperature-coefficient current for M3, a PTAT current over a CTAT one (V_BE over R) taken from the PTAT core that the block already has, and a PTAT current for the cell. The beta multiplier of the plan is no longer needed for M3.
 
