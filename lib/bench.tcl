@@ -148,8 +148,8 @@ proc bench {args} {
         }
     }
     if {[llength $levels]} {
-        source [file join $norma::root lib leak.tcl]
-        source [file join $norma::root benches iip3_post.tcl]
+        uplevel #0 [list source [file join $norma::root lib leak.tcl]]
+        uplevel #0 [list source [file join $norma::root benches iip3_post.tcl]]
         if {![llength $temps]} {
             set temps 27
         }

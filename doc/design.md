@@ -392,6 +392,10 @@ The leak bench adds 61 runs to the sign-off: the 20 vertices of `leakage_reducti
 
 Against the 35 s that the spec rows took on 2 cores before, the leak bench adds about 1,115 s on 2 cores, 37 core-seconds a run, or 18.6 of the 60 minutes that CI may take. A run is two transients of 250 and 300 ns at a 20 ps step on the schematic top. The architecture's estimate for the `"c"` top was 95 single-core minutes for the leak rows and the Monte Carlo, and the schematic top takes 37.
 
+### With the gain and iip3 benches
+
+`bash .ci/run` on a fresh clone of 79155e4 under `taskset -c 0,1`, with an empty HOME and the null grid running on the other six cores, took 1994 s. The spec stage took 1889 s against 1150 s with the leak bench alone, so the 20 iip3 runs (a 700 ns transient at 20 ps) and 20 gain runs (150 ns) of the two rows add about 740 s on 2 cores, about 74 core-seconds for each pair. Installing, building and our tests took about 100 s, in which the one-tone floor test and the hand-figure gain test run three decks of the top. The whole run stays 27 minutes inside the 60 that CI may take.
+
 ## Enable
 
 The `yneg_enable` bench runs two operating points, with `en` high and with `en` low, and prints the current that the cell draws from its own supply source. The reference diode of the M5 bias has a separate source, so it is not counted. The project row `yneg_off_current` holds the off current under 1 uA at the four supply and temperature vertices of every corner. A schematic run at tt, 27 C, 1.8 V (`signoff sim signoff/norma_mixer.toml yneg_enable --schematic --corner tt`) gave 0.769 mA on and 0.17 nA off, and at ff, 125 C, 2.0 V 0.807 mA on and 4.2 nA off.
@@ -563,7 +567,7 @@ A one-tone run (the second tone at zero, `tone2 = 0`) leaves in the 15 and 30 MH
 
 ### Power sweep
 
-`tclsh norma.tcl bench iip3` runs the sign-off's vertices through `signoff sim` and then the deck on the schematic top at seven tone powers from -50 to -20 dBm, and plots output power of the fundamental and of the larger product against input power with lines of slope 1 and 3 through the -30 dBm point, as Fig. 15 of the design paper does. The plot of the present core at tt, 27 C, 1.8 V (settle 200 ns, at e677192) is `doc/iip3_sweep_tt.png`. The product rose 9.1, 12.3, 14.1, 14.7, 14.9 and 15.0 dB per 5 dB step from -50 to -20 dBm, so below -40 dBm it meets the floor, and the extrapolated IIP3 was 3.3 to 3.9 dBm from -40 to -20 dBm.
+`tclsh norma.tcl bench iip3` runs the sign-off's vertices through `signoff sim` and then the deck on the schematic top at seven tone powers from -50 to -20 dBm, and plots output power of the fundamental and of the larger product against input power with lines of slope 1 and 3 through the -30 dBm point, as Fig. 15 of the design paper does. The plot of the new core at tt, 27 C, 1.8 V (`tclsh norma.tcl bench iip3 -corners tt -schematic 1`, run on the tree of the commit that adds the plot) is `doc/iip3_sweep_tt.png`. The product rose 10.1, 13.1, 14.4, 14.9, 15.0 and 15.1 dB per 5 dB step from -50 to -20 dBm, so below -40 dBm it meets the floor, and the IIP3 read at each level was 6.6 to 7.0 dBm from -40 to -20 dBm. On the first core (at e677192, 200 ns settle) the same sweep gave 3.3 to 3.9 dBm.
 
 ## The IM3 study
 
