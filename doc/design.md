@@ -678,6 +678,18 @@ At tt, 27 C, 1.8 V the leakage reduction is 9.55 dB (the stretch row), and the r
 
 The Cs-at-a-quarter copy (`tests/faults/cs_quarter.patch`, netlists written again) gives 4.68 dB of leakage reduction and 8.52 dBm of IIP3 at tt, 27 C, 1.8 V, against 9.55 dB and 7.01 dBm, and the half-width M4 copy 6.71 dB. Both pass every row that the design meets at tt, so both stay listed misses with these figures. With a quarter of Cs the gain fell from 10.14 to 8.84 dB, so the cell's G_dm fell, and IIP3 rose, as the IM3 study's finding that the cell's own nonlinearity sets the IM3 would have it.
 
+`tclsh norma.tcl yneg -goal flicker -extracted none -null grid -null-cell present` on the new core (at a89ca8d's sizes, six workers) found the present cell's null at 20 of the 25 points. At the five ff points it lay just above the cap of 0.75 of the M3 current, where the projected output was still 0.015 to 0.111, so the table gives the cap and that figure. The search was not run again with a higher cap. Nulls in mA a side, with their share of the M3 current:
+
+| Corner | -40 C, 1.6 V | -40 C, 2.0 V | 27 C, 1.8 V | 125 C, 1.6 V | 125 C, 2.0 V |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.782 (49%) | 0.778 (48%) | 0.906 (53%) | 1.083 (60%) | 1.070 (58%) |
+| ss | 0.548 (38%) | 0.544 (37%) | 0.653 (42%) | 0.808 (50%) | 0.797 (49%) |
+| ff | over 1.314 (p 0.062) | over 1.337 (p 0.015) | over 1.409 (p 0.050) | over 1.482 (p 0.111) | over 1.503 (p 0.061) |
+| sf | 0.808 (49%) | 0.826 (49%) | 0.947 (54%) | 1.108 (60%) | 1.102 (59%) |
+| fs | 0.753 (48%) | 0.743 (47%) | 0.877 (52%) | 1.068 (60%) | 1.051 (59%) |
+
+Every null found is 48.7 to 52.0 dB deep. From -40 to 125 C at tt the null now rises 1.39 times, against 3.3 times on the first core and 1.71 times for the PTAT reference, and ss sits at 0.72 times tt and ff at a little over 1.55 times. The cell's PTAT current therefore runs from 0.50 of its null at tt, -40 C to 0.65 at tt, 125 C, and from 0.70 at ss, -40 C, 1.6 V to under 0.30 at ff, -40 C, 1.6 V (about 0.39 mA against a null over 1.314 mA). A blend of PTAT with a little of a current that falls with temperature would centre the temperature law, and the 3-bit trim has to span the process spread of at least 2.16 times from ss to ff at 27 C, more than the 1.29 times of the plan's trim. With the design point as it is, the leakage row holds at every vertex (least 5.30 dB at ff, -40 C, 1.6 V), so the trim span is a matter for the bias block and not a row that fails today.
+
 For the bias block this means a zero-temperature-coefficient current for M3, a PTAT current over a CTAT one (V_BE over R) taken from the PTAT core that the block already has, and a PTAT current for the cell. The beta multiplier of the plan is no longer needed for M3.
 
 ## Benches still to build
