@@ -152,4 +152,18 @@ test leak_search-9 {the search takes the present cell's netlist, or the sized ce
         [file exists [file join $sized_dir norma_mixer.spice]]
 } -result {{m4 12 m5 32 cs 8 cc 4 rg 1} 1 1 1 4 1}
 
+# The deck builder sets a bench deck's own .param lines; a parameter that the
+# deck lacks, or sets twice, fails and names the deck
+test leak_search-13 {a deck parameter is set once, and a missing or repeated one fails} -body {
+    set deck [leak::deck tt 27 1.8 [leak::reference] "" [file join $::root benches iip3.sp] {p_tone -41.5}]
+    set twice [file join [scratch_dir leak_deck_twice] twice.sp]
+    set fd [open $twice w]
+    puts -nonewline $fd "* twice\n.include \$ROOT/benches/standins.sp\n.param tone2 = 1\n.param tone2 = 1\n"
+    close $fd
+    list [llength [regexp -all -inline -line {^\.param p_tone = -41\.5$} $deck]] \
+        [llength [regexp -all -inline -line {^\* iip3 at tt, 27 C, 1\.8 V} $deck]] \
+        [catch {leak::deck tt 27 1.8 1e-5 "" [file join $::root benches iip3.sp] {p_rf -40}} missing] $missing \
+        [catch {leak::deck tt 27 1.8 1e-5 "" $twice {tone2 0}} repeated] $repeated
+} -result {1 1 1 {iip3.sp sets .param p_rf 0 times, not once} 1 {twice.sp sets .param tone2 2 times, not once}}
+
 cleanupTests
