@@ -173,6 +173,10 @@ The leak bench, the null search and the design point answer four findings of the
      - A cell on its null gives a wide spread in dB over mismatch, and the 40-sample statistic fails.
      - The stand-ins' reference puts the present cell at 0.58 of its tt null, where the statistic is best over seven fractions from 0.43 to 0.75. The replicas of the stand-ins are four units, since one-unit replicas dominated the spread.
      - The sign-off's ``leakage_reduction_mc`` on the schematic, 4.02 dB; the design document's table of the statistic against the fraction. The half-width M4 fault stays a listed miss at 6.26 dB, since the design point gives 9.07 dB, under the 10 dB that its project row would hold.
+   * - F22
+     - The reference chosen at tt leaves the cell under 0.30 of its null at ff, -40 C, 1.6 V.
+     - The sign-off samples that vertex too, and the bias block's trim must lift it.
+     - ``leakage_reduction_mc_cold_fast``, 3.80 dB, pending.
    * - F26
      - The null rises over temperature far faster than (9) with a fixed α predicts.
      - ``yneg -null grid`` runs the search at the 25 points into ``build/yneg/null_table.csv``, and ``benches/null_law.tcl`` sets the cell's G_dm at each null beside (9) with a fixed α and with the pair's own steering fraction. The pair's α grows from 0.16 to 0.30, but (9) with it swings twice as far as the simulated law, so α is not the cause. The G_dm at the null moves only 1.23 times at tt while the current moves 3.3 times, because the present cell's G_dm grows as about the 0.4th power of its current and falls with temperature. ``yneg`` keeps a fixed α, and the cell, not the equation, is what the next change of the core must address.

@@ -398,7 +398,7 @@ Against the 35 s that the spec rows took on 2 cores before, the leak bench adds 
 
 ## Enable
 
-The `yneg_enable` bench runs two operating points, with `en` high and with `en` low, and prints the current that the cell draws from its own supply source. The reference diode of the M5 bias has a separate source, so it is not counted. The project row `yneg_off_current` holds the off current under 1 uA at the four supply and temperature vertices of every corner. A schematic run at tt, 27 C, 1.8 V (`signoff sim signoff/norma_mixer.toml yneg_enable --schematic --corner tt`) gave 0.769 mA on and 0.17 nA off, and at ff, 125 C, 2.0 V 0.807 mA on and 4.2 nA off.
+The `yneg_enable` bench runs two operating points, with `en` high and with `en` low, and prints the current that the cell draws from its own supply source. The reference diode of the M5 bias has a separate source, so it is not counted. The project row `yneg_off_current` holds the off current under 1 uA at the four supply and temperature vertices of every corner. With the stand-ins' reference of 17.2 uA a unit, a schematic run at tt, 27 C, 1.8 V (`signoff sim signoff/norma_mixer.toml yneg_enable --schematic --corner tt --at temp=27 --at vdd=1.8` at d6a0ddb) gave 1.053 mA on and 0.17 nA off, and at ff, 125 C, 2.0 V (`--corner ff --at temp=125 --at vdd=2.0`) 1.455 mA on and 4.2 nA off. The on current is that of both halves of the cell.
 
 ## The schematic top
 
@@ -674,7 +674,7 @@ The sign-off on the new core (`signoff run signoff/norma_mixer.toml` at a89ca8d,
 | sf | 5.82, 10.62, 7.81 | 6.41, 10.81, 8.50 | 7.18, 9.76, 9.74 | 8.29, 9.97, 10.68 |
 | fs | 5.93, 10.42, 8.81 | 6.49, 10.60, 9.60 | 6.80, 9.54, 10.58 | 7.74, 9.76, 11.67 |
 
-At tt, 27 C, 1.8 V the leakage reduction is 9.55 dB (the stretch row), and the runs of the attempts gave 7.01 dBm and 10.14 dB there. The least IIP3 is 5.02 dBm at ss, -40 C, 1.6 V, the least leakage reduction 5.30 dB at ff, -40 C, 1.6 V, and the least gain 8.63 dB at ff, 125 C, 1.6 V. Over the supply and temperature vertices the gain moves by at most 1.19 dB at any corner (ff). The 40 mismatch samples of `leakage_reduction_mc` give 6.11 dB for the mean minus three sigma, against 4.02 dB on the first core. The cold fast vertices are now the ones nearest the leakage row, because there the fixed M3 current is largest against the cell's PTAT current.
+At tt, 27 C, 1.8 V the leakage reduction is 9.55 dB (the stretch row), and the runs of the attempts gave 7.01 dBm and 10.14 dB there. The least IIP3 is 5.02 dBm at ss, -40 C, 1.6 V, the least leakage reduction 5.30 dB at ff, -40 C, 1.6 V, and the least gain 8.63 dB at ff, 125 C, 1.6 V. Over the supply and temperature vertices the gain moves by at most 1.19 dB at any corner (ff). The 40 mismatch samples of `leakage_reduction_mc` give 6.11 dB for the mean minus three sigma at tt, 27 C, 1.8 V, against 4.02 dB on the first core. The cold fast vertices are now the ones nearest the leakage row, because there the fixed M3 current is largest against the cell's PTAT current.
 
 The Cs-at-a-quarter copy (`tests/faults/cs_quarter.patch`, netlists written again) gives 4.68 dB of leakage reduction and 8.52 dBm of IIP3 at tt, 27 C, 1.8 V, against 9.55 dB and 7.01 dBm, and the half-width M4 copy 6.71 dB. Both pass every row that the design meets at tt, so both stay listed misses with these figures. With a quarter of Cs the gain fell from 10.14 to 8.84 dB, so the cell's G_dm fell, and IIP3 rose, as the IM3 study's finding that the cell's own nonlinearity sets the IM3 would have it.
 
@@ -688,7 +688,7 @@ The Cs-at-a-quarter copy (`tests/faults/cs_quarter.patch`, netlists written agai
 | sf | 0.808 (49%) | 0.826 (49%) | 0.947 (54%) | 1.108 (60%) | 1.102 (59%) |
 | fs | 0.753 (48%) | 0.743 (47%) | 0.877 (52%) | 1.068 (60%) | 1.051 (59%) |
 
-Every null found is 48.7 to 52.0 dB deep. From -40 to 125 C at tt the null now rises 1.39 times, against 3.3 times on the first core and 1.71 times for the PTAT reference, and ss sits at 0.72 times tt and ff at a little over 1.55 times. The cell's PTAT current therefore runs from 0.50 of its null at tt, -40 C to 0.65 at tt, 125 C, and from 0.70 at ss, -40 C, 1.6 V to under 0.30 at ff, -40 C, 1.6 V (about 0.39 mA against a null over 1.314 mA). A blend of PTAT with a little of a current that falls with temperature would centre the temperature law, and the 3-bit trim has to span the process spread of at least 2.16 times from ss to ff at 27 C, more than the 1.29 times of the plan's trim. With the design point as it is, the leakage row holds at every vertex (least 5.30 dB at ff, -40 C, 1.6 V), so the trim span is a matter for the bias block and not a row that fails today.
+Every null found is 48.7 to 52.0 dB deep. From -40 to 125 C at tt the null now rises 1.39 times, against 3.3 times on the first core and 1.71 times for the PTAT reference, and ss sits at 0.72 times tt and ff at a little over 1.55 times. The cell's PTAT current therefore runs from 0.50 of its null at tt, -40 C to 0.65 at tt, 125 C, and from 0.70 at ss, -40 C, 1.6 V to under 0.30 at ff, -40 C, 1.6 V (about 0.39 mA against a null over 1.314 mA). A blend of PTAT with a little of a current that falls with temperature would centre the temperature law, and the 3-bit trim has to span the process spread of at least 2.16 times from ss to ff at 27 C, more than the 1.29 times of the plan's trim. With the design point as it is, the nominal leakage row holds at every vertex (least 5.30 dB at ff, -40 C, 1.6 V), but the 40-sample row fails there. `leakage_reduction_mc_cold_fast` gives 3.80 dB for the mean minus three sigma (mean 5.19 dB, sigma 0.46 dB, samples 4.43 to 6.72 dB) against the 4 dB limit (`signoff sim signoff/norma_mixer.toml leak --schematic --corner ff --at temp=-40 --at vdd=1.6 --samples 40` at d6a0ddb), so the trim span is needed for that row.
 
 For the bias block this means a zero-temperature-coefficient current for M3, a PTAT current over a CTAT one (V_BE over R) taken from the PTAT core that the block already has, and a PTAT current for the cell. The beta multiplier of the plan is no longer needed for M3.
 
