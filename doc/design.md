@@ -396,6 +396,18 @@ Against the 35 s that the spec rows took on 2 cores before, the leak bench adds 
 
 `bash .ci/run` on a fresh clone of 79155e4 under `taskset -c 0,1`, with an empty HOME and the null grid running on the other six cores, took 1994 s. The spec stage took 1889 s against 1150 s with the leak bench alone, so the 20 iip3 runs (a 700 ns transient at 20 ps) and 20 gain runs (150 ns) of the two rows add about 740 s on 2 cores, about 74 core-seconds for each pair. Installing, building and our tests took about 100 s, in which the one-tone floor test and the hand-figure gain test run three decks of the top. The whole run stays 27 minutes inside the 60 that CI may take.
 
+### With the cold fast Monte Carlo row
+
+`leakage_reduction_mc_cold_fast` adds 40 leak runs at ff, -40 C, 1.6 V. These clones ran on a machine that takes 52 s for one leak run on an idle core and 58 s inside a 2-core sign-off, against the 37 s of the runs above, so the earlier 2-core totals do not carry over. Each clone ran `bash .ci/run` with an empty HOME on 2 cores of its own:
+
+| Clone | Cores | Beside it | Spec stage (s) | Whole `.ci/run` (s) |
+| --- | --- | --- | --- | --- |
+| d6a0ddb, without the row | 0, 1 | the clone of b49f567 | 2905 | 3028 |
+| 2651bea, with the row | 0, 1 | nothing | 3932 | 4067 |
+| b49f567, with the row | 2, 3 | the clone of d6a0ddb | 4117 | 4248 |
+
+The row costs about 1,030 s on 2 cores, 51 core-seconds a run. On this machine the whole run takes 68 to 71 minutes on 2 cores, over the 60 that CI may take and the 50 of the budget. A lever from the architecture's list must therefore come before any further run is added. The pending list carries this as `norma:budget:ci-2-cores`.
+
 ## Enable
 
 The `yneg_enable` bench runs two operating points, with `en` high and with `en` low, and prints the current that the cell draws from its own supply source. The reference diode of the M5 bias has a separate source, so it is not counted. The project row `yneg_off_current` holds the off current under 1 uA at the four supply and temperature vertices of every corner. With the stand-ins' reference of 17.2 uA a unit, a schematic run at tt, 27 C, 1.8 V (`signoff sim signoff/norma_mixer.toml yneg_enable --schematic --corner tt --at temp=27 --at vdd=1.8` at d6a0ddb) gave 1.053 mA on and 0.17 nA off, and at ff, 125 C, 2.0 V (`--corner ff --at temp=125 --at vdd=2.0`) 1.455 mA on and 4.2 nA off. The on current is that of both halves of the cell.
