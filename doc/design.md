@@ -403,7 +403,7 @@ Against the 35 s that the spec rows took on 2 cores before, the leak bench adds 
 | Clone | Cores | Beside it | Spec stage (s) | Whole `.ci/run` (s) |
 | --- | --- | --- | --- | --- |
 | d6a0ddb, without the row | 0, 1 | the clone of b49f567 | 2905 | 3028 |
-| 2651bea, with the row | 0, 1 | nothing | 3932 | 4067 |
+| 2651bea, with the row, SIGNOFF FAIL for want of its schematic item's pending row | 0, 1 | nothing | 3932 | 4067 |
 | b49f567, with the row | 2, 3 | the clone of d6a0ddb | 4117 | 4248 |
 
 The row costs about 1,030 s on 2 cores, 51 core-seconds a run. On this machine the whole run takes 68 to 71 minutes on 2 cores, over the 60 that CI may take and the 50 of the budget. A lever from the architecture's list must therefore come before any further run is added. The pending list carries this as `norma:budget:ci-2-cores`.
